@@ -10,7 +10,7 @@
 * ------------------------------------------------------------------------------
 .control
 set num_threads=1
-save outp outn otap oton sump sumn vcm vbcm vctl xcore.xota.vs2 xcore.vt xcore.d1p xcore.d1n xcore.xota.fp xcore.xota.tail1 tailgate
+save outp outn otap oton sump sumn vcm vbcm vctl xcore.vs2 xcore.vt xcore.d1p xcore.d1n xcore.fp xcore.tail1 tailgate
 op
 let out_cm     = (v(outp) + v(outn))/2
 let cm_error   = out_cm - v(vcm)
@@ -18,7 +18,7 @@ let cm_error_mv = cm_error*1000
 if abs(cm_error) > 0.05
   set cm_off
 end
-print cm_error_mv v(vbcm) v(vctl) v(xcore.xota.vs2) v(xcore.vt) v(xcore.d1p) v(xcore.xota.fp) v(xcore.xota.tail1) v(tailgate)
+print cm_error_mv v(vbcm) v(vctl) v(xcore.vs2) v(xcore.vt) v(xcore.d1p) v(xcore.fp) v(xcore.tail1) v(tailgate)
 alter @vprobep[acmag] = 1
 alter @vproben[acmag] = 1
 alter @vproben[acphase] = 180

@@ -4,7 +4,8 @@
 * aloholdr_core holds every analog block. The OTA outputs (otap, oton) and the
 * level servo output (servo) are ports so that the loop benches can open them,
 * and the summing nodes and CMFB nodes so that AC benches can anchor them. The
-* macro ties otap and oton to outp and outn, and servo to tailgate.
+* macro ties otap and oton to outp and outn, and servo to tailgate. The
+* amplifier's stage-2 PMOS cascode and load gates are tied here to vcp and vbp.
 
 * ------------------------------------------------------------------------------
 * Analog core
@@ -16,13 +17,13 @@
 
 xbias    vdd vss iref vcm pd_a pd_a_b vbn vbp vt vcn1 vcn2 vcp vbcm bias
 
-xota     vdd vss sumn sump otap oton d1p d1n vctl vt vcn1 vcn2 vcp vbp vbn pd_a
-+        servo tailgate ota
+xamp     vdd vss sump sumn otap oton outp outn vcm vbcm vctl vt vcn1 vcn2
++        vcp vbp vbp vbn pd_a servo tailgate p1 p1_b p2 p2_b init init_b
++        shunt_p_b3 shunt_p_b2 shunt_p_b1 shunt_p_b0
++        shunt_n_b3 shunt_n_b2 shunt_n_b1 shunt_n_b0 d1p d1n tail1 fp fn vs2
++        amplifier
 
-xtrimres vdd vss d1p d1n shunt_p_b3 shunt_p_b2 shunt_p_b1 shunt_p_b0
-+        shunt_n_b3 shunt_n_b2 shunt_n_b1 shunt_n_b0 trimres
-
-xcmfb    vdd vss outp outn vcm vbcm vctl p1 p1_b p2 p2_b init init_b cmfb
+xwells   vdd vss d1p d1n tail1 fp fn vs2 vctl amplifier_wells
 
 xsampler vdd vss inp inn vcm outp outn sump sumn p1 p1_b p1e p1e_b p2 p2_b
 +        init init_b sampler

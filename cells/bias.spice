@@ -20,10 +20,10 @@ xs2   vbp   pd_a_b np   vss  sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29 as=0.2
 * Level reference vt and the stage-2 cascode gate
 * ------------------------------------------------------------------------------
 xm4   vt    vbp   vdd   vdd  sky130_fd_pr__pfet_01v8 w=5.33 l=0.5 ad=1.55 as=1.55 pd=11.3 ps=11.3 $ 20 uA
-xr2   vt    vss   vss        sky130_fd_pr__res_high_po w=1.41 l=42                                $ 10 kohm, vt 0.20 V
+xr2   vt    vss   vss        sky130_fd_pr__res_high_po_1p41 l=42                                $ 10 kohm, vt 0.20 V
 xm5   vcn2  vbp   vdd   vdd  sky130_fd_pr__pfet_01v8 w=5.33 l=0.5 ad=1.55 as=1.55 pd=11.3 ps=11.3 $ 20 uA
 xm6   vcn2  vcn2  vtr   vtr  sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.3 ad=0.15 as=0.15 pd=1.6 ps=1.6 $ weak diode, Vgs above cascode
-xr3   vtr   vss   vss        sky130_fd_pr__res_high_po w=1.41 l=42                                $ replica of vt, references vcn2 to vt
+xr3   vtr   vss   vss        sky130_fd_pr__res_high_po_1p41 l=42                                $ replica of vt, references vcn2 to vt
 cw1   vtr   vdd   9f                                                                   $ diode well
 
 * ------------------------------------------------------------------------------
@@ -32,7 +32,7 @@ cw1   vtr   vdd   9f                                                            
 * vcn1 = (vcm - Vgs of a pair replica) + 0.2 V + Vgs of a cascode replica
 xm7   vdd   vcm   ta    ta   sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5  ad=1.16 as=1.16 pd=8.6 ps=8.6  $ 1/4 of the pair at 20 uA
 xm8   ta    vbn   vss   vss  sky130_fd_pr__nfet_01v8 w=8   l=0.5  ad=2.32 as=2.32 pd=16.6 ps=16.6 $ 40 uA, both branches
-xr4   tb    ta    vss        sky130_fd_pr__res_high_po w=1.41 l=40                                $ 10 kohm, pair drain headroom 0.2 V
+xr4   tb    ta    vss        sky130_fd_pr__res_high_po_1p41 l=40                                $ 10 kohm, pair drain headroom 0.2 V
 xm9   vcn1  vcn1  tb    tb   sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.6 ps=8.6  $ 1/4 of the cascode at 20 uA
 xm10  vcn1  vbp   vdd   vdd  sky130_fd_pr__pfet_01v8 w=5.33 l=0.5 ad=1.55 as=1.55 pd=11.3 ps=11.3 $ 20 uA
 cw2   ta    vdd   15f                                                                  $ replica wells

@@ -51,9 +51,4 @@ xp4n  vbcm  p2_b  rtn  vdd  sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29 as=0.29
 xn5   vctl  init   vbcm vss  sky130_fd_pr__nfet_01v8 w=8  l=0.15 ad=2.3 as=2.3 pd=17 ps=17        $ vctl follows vbcm within 1 ns as bias starts
 xp5   vctl  init_b vbcm vdd  sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.3 as=3.5 pd=18 ps=27
 
-* ------------------------------------------------------------------------------
-* Estimated wire loads
-* ------------------------------------------------------------------------------
-cwctl vctl  vss  10f     $ control node to the stage-2 tail gate
-
 .ends cmfb

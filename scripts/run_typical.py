@@ -17,7 +17,8 @@ from pathlib import Path
 
 ROOT  = Path(__file__).resolve().parent.parent
 DECK  = ROOT / "benches" / "function_tt.sp"
-CELLS = ("thctl", "bias", "ota", "trimres", "cmfb", "sampler", "clkgen")
+CELLS = ("thctl", "bias", "amplifier", "ota", "trimres", "cmfb", "amplifier_wells",
+         "sampler", "clkgen")
 
 
 # ------------------------------------------------------------------------------
