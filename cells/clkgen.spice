@@ -13,13 +13,13 @@
 * ------------------------------------------------------------------------------
 * Summing-node phase, p1e = NOR(clk_g_b, p2)
 * ------------------------------------------------------------------------------
-* drives p1e directly, 200 fF, and the p1e_b driver
+* drives p1e directly, 300 fF, and the p1e_b driver
 xa1n  p1e    clk_g_b vss  vss  sky130_fd_pr__nfet_01v8 w=16 l=0.25 nf=4 ad=2.3 as=3.5 pd=18 ps=27  $ sampling instant on this fall
 xa2n  p1e    p2      vss  vss  sky130_fd_pr__nfet_01v8 w=8  l=0.25 nf=2 ad=1.2 as=2.3 pd=9  ps=18   $ p2 only keeps p1e low, untimed
 xa1p  as     clk_g_b vdd  vdd  sky130_fd_pr__pfet_01v8 w=8  l=0.25 nf=2 ad=1.2 as=2.3 pd=9  ps=18   $ small, light load on clk_g_b, rise untimed
 xa2p  p1e    p2      as   vdd  sky130_fd_pr__pfet_01v8 w=8  l=0.25 nf=2 ad=1.2 as=2.3 pd=9  ps=18
 
-* p1e_b driver, 200 fF
+* p1e_b driver, wiring only since the sampler's p1e switches are NMOS
 xe1n  p1e_b  p1e   vss  vss  sky130_fd_pr__nfet_01v8 w=12 l=0.25 nf=4 ad=1.8 as=2.7 pd=14 ps=21   $ p1e_b one gate after p1e
 xe1p  p1e_b  p1e   vdd  vdd  sky130_fd_pr__pfet_01v8 w=24 l=0.25 nf=4 ad=3.5 as=5.2 pd=26 ps=39
 
@@ -31,8 +31,8 @@ xd1p  d1     p1e   vdd  vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 
 xd2n  d2     d1    vss  vss  sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.6 ps=4.6   $ small, p1_b one gate after p1
 xd2p  d2     d1    vdd  vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.6 ps=8.6
 
-* p1 and p1_b drivers, 300 and 550 fF
-xf1n  p1     d1    vss  vss  sky130_fd_pr__nfet_01v8 w=12 l=0.25 nf=4 ad=1.8 as=2.7 pd=14 ps=21   $ p1 driver, 300 fF in about 0.2 ns
+* p1 and p1_b drivers, 600 and 550 fF
+xf1n  p1     d1    vss  vss  sky130_fd_pr__nfet_01v8 w=12 l=0.25 nf=4 ad=1.8 as=2.7 pd=14 ps=21   $ p1 driver, 600 fF, falls after p1e
 xf1p  p1     d1    vdd  vdd  sky130_fd_pr__pfet_01v8 w=24 l=0.25 nf=4 ad=3.5 as=5.2 pd=26 ps=39
 xf2n  p1_b   d2    vss  vss  sky130_fd_pr__nfet_01v8 w=16 l=0.25 nf=4 ad=2.3 as=3.5 pd=18 ps=27   $ p1_b driver, 550 fF
 xf2p  p1_b   d2    vdd  vdd  sky130_fd_pr__pfet_01v8 w=32 l=0.25 nf=4 ad=4.6 as=7.0 pd=34 ps=51

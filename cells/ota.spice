@@ -27,10 +27,10 @@ xm3   tail1 vtail1 vss  vss   sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=8      ad=10
 * Source followers
 * ------------------------------------------------------------------------------
 * each lvt follower in its own p-well, body at its source
-xm4a  vdd  d1p  fp  fp  sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=8      ad=10 as=12 pd=40 ps=50      $ 0.15 mA, 3.75 uA/um, Vgs for slow
-xm4b  vdd  d1n  fn  fn  sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=8      ad=10 as=12 pd=40 ps=50      $ 0.15 mA, 3.75 uA/um, Vgs for slow
-xm5a  fp   vbn  vss vss sky130_fd_pr__nfet_01v8     w=30 l=0.5 nf=6        ad=7.5 as=9.0 pd=30 ps=40       $ 7.5 x bias diode, 0.15 mA
-xm5b  fn   vbn  vss vss sky130_fd_pr__nfet_01v8     w=30 l=0.5 nf=6        ad=7.5 as=9.0 pd=30 ps=40       $ 7.5 x bias diode, 0.15 mA
+xm4a  vdd  d1p  fp  fp  sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=8      ad=10 as=12 pd=40 ps=50      $ 0.2 mA, 5 uA/um, Vgs for slow
+xm4b  vdd  d1n  fn  fn  sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=8      ad=10 as=12 pd=40 ps=50      $ 0.2 mA, 5 uA/um, Vgs for slow
+xm5a  fp   vbn  vss vss sky130_fd_pr__nfet_01v8     w=40 l=0.5 nf=8        ad=10 as=12 pd=40 ps=50         $ 10 x bias diode, 0.2 mA, follower pole for margin
+xm5b  fn   vbn  vss vss sky130_fd_pr__nfet_01v8     w=40 l=0.5 nf=8        ad=10 as=12 pd=40 ps=50         $ 10 x bias diode, 0.2 mA, follower pole for margin
 
 * ------------------------------------------------------------------------------
 * Stage 2
@@ -38,8 +38,8 @@ xm5b  fn   vbn  vss vss sky130_fd_pr__nfet_01v8     w=30 l=0.5 nf=6        ad=7.
 * telescopic, lvt pair and cascodes in one p-well with body at vs2
 xm6a  x2n  fp   vs2  vs2  sky130_fd_pr__nfet_01v8_lvt w=40 l=0.25 nf=8     ad=10 as=12 pd=40 ps=50      $ 3.75 uA/um, Vgs for the slow stack
 xm6b  x2p  fn   vs2  vs2  sky130_fd_pr__nfet_01v8_lvt w=40 l=0.25 nf=8     ad=10 as=12 pd=40 ps=50      $ 3.75 uA/um, Vgs for the slow stack
-xm7a  von  vcn2 x2n  vs2  sky130_fd_pr__nfet_01v8_lvt w=24 l=0.5 nf=4      ad=6.0 as=7.2 pd=24 ps=36    $ gain, ro doubled by length
-xm7b  vop  vcn2 x2p  vs2  sky130_fd_pr__nfet_01v8_lvt w=24 l=0.5 nf=4      ad=6.0 as=7.2 pd=24 ps=36    $ gain, ro doubled by length
+xm7a  von  vcn2 x2n  vs2  sky130_fd_pr__nfet_01v8_lvt w=24 l=0.35 nf=4     ad=6.0 as=7.2 pd=24 ps=36    $ gain, shorter for the x2 pole
+xm7b  vop  vcn2 x2p  vs2  sky130_fd_pr__nfet_01v8_lvt w=24 l=0.35 nf=4     ad=6.0 as=7.2 pd=24 ps=36    $ gain, shorter for the x2 pole
 xm8a  von  vcp2 y2n  vdd  sky130_fd_pr__pfet_01v8     w=40 l=0.5 nf=8      ad=10 as=12 pd=40 ps=50      $ PMOS cascode
 xm8b  vop  vcp2 y2p  vdd  sky130_fd_pr__pfet_01v8     w=40 l=0.5 nf=8      ad=10 as=12 pd=40 ps=50      $ PMOS cascode
 xm9a  y2n  vbp2 vdd  vdd  sky130_fd_pr__pfet_01v8     w=40 l=0.5 nf=8      ad=10 as=12 pd=40 ps=50      $ 7.5 x bias diode, 0.15 mA
@@ -61,7 +61,7 @@ xm12a sa   vs2  ta   ta   sky130_fd_pr__pfet_01v8     w=24 l=0.5 nf=4      ad=3.
 xm12b vsrv vt   tb   tb   sky130_fd_pr__pfet_01v8     w=24 l=0.5 nf=4      ad=3.5 as=5.2 pd=26 ps=39    $ weak inversion, body at source for headroom
 xm13a sa   sa   vss  vss  sky130_fd_pr__nfet_01v8     w=6  l=1   nf=2      ad=0.87 as=1.74 pd=6.6 ps=13.2 $ mirror load
 xm13b vsrv sa   vss  vss  sky130_fd_pr__nfet_01v8     w=6  l=1   nf=2      ad=0.87 as=1.74 pd=6.6 ps=13.2 $ mirror load
-xc1   vsrv  vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4                                                 $ 1 pF, servo well below the main loop
+xc1   vsrv  vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25                                                     $ 1.25 pF, level loop margin at fast
 xm14  vsrv  pd_a vss vss sky130_fd_pr__nfet_01v8     w=1  l=0.15          ad=0.29 as=0.29 pd=2.6 ps=2.6 $ power-down pull-down
 
 .ends ota

@@ -20,20 +20,26 @@ xcsn  sumn  bpn  sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36     $ 1 pF
 * lvt NMOS in an isolated p-well and pfet_01v8 in its own n-well, both
 * bodies on the plate side, because with bodies on the rails both devices
 * are nearly off near 1.05 V at slow and -40 C
-xn1p  inp   p1    bpp  bpp  sky130_fd_pr__nfet_01v8_lvt w=80  l=0.15 nf=16 ad=12 as=13 pd=85  ps=95   $ track tau under 250 ps at slow
+xn1p  inp   p1    bpp  bpp  sky130_fd_pr__nfet_01v8_lvt w=80  l=0.15 nf=16 ad=12 as=13 pd=85  ps=95   $ track tau under 220 ps at slow
+xn1pb inp   p1    bpp  bpp  sky130_fd_pr__nfet_01v8_lvt w=80  l=0.15 nf=16 ad=12 as=13 pd=85  ps=95   $ halves R_TG at mid-rail
 xp1pa inp   p1_b  bpp  bpp  sky130_fd_pr__pfet_01v8     w=80  l=0.15 nf=16 ad=12 as=13 pd=85  ps=95   $ top of the input range
 xp1pb inp   p1_b  bpp  bpp  sky130_fd_pr__pfet_01v8     w=80  l=0.15 nf=16 ad=12 as=13 pd=85  ps=95   $ second half, within model bins
 xn1n  inn   p1    bpn  bpn  sky130_fd_pr__nfet_01v8_lvt w=80  l=0.15 nf=16 ad=12 as=13 pd=85  ps=95
+xn1nb inn   p1    bpn  bpn  sky130_fd_pr__nfet_01v8_lvt w=80  l=0.15 nf=16 ad=12 as=13 pd=85  ps=95
 xp1na inn   p1_b  bpn  bpn  sky130_fd_pr__pfet_01v8     w=80  l=0.15 nf=16 ad=12 as=13 pd=85  ps=95
 xp1nb inn   p1_b  bpn  bpn  sky130_fd_pr__pfet_01v8     w=80  l=0.15 nf=16 ad=12 as=13 pd=85  ps=95
 
 * ------------------------------------------------------------------------------
 * Summing-node switches, open first
 * ------------------------------------------------------------------------------
-xn2p  sump  p1e   vcm  vcm  sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 nf=12 ad=8.7 as=10 pd=63 ps=74  $ mid-rail only, body at vcm
-xp2p  sump  p1e_b vcm  vcm  sky130_fd_pr__pfet_01v8     w=60 l=0.15 nf=12 ad=8.7 as=10 pd=63 ps=74  $ cancels some NMOS charge
-xn2n  sumn  p1e   vcm  vcm  sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 nf=12 ad=8.7 as=10 pd=63 ps=74
-xp2n  sumn  p1e_b vcm  vcm  sky130_fd_pr__pfet_01v8     w=60 l=0.15 nf=12 ad=8.7 as=10 pd=63 ps=74
+* lvt NMOS only, body at vcm. The channel charge splits between the summing
+* node and vcm through the input switch's signal-dependent resistance, which
+* shows as gain error, so keep these small. A pfet_01v8 beside each, opened
+* by p1e_b one inverter later, added to that error, and p1e_b is unused.
+xn2p  sump  p1e   vcm  vcm  sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 nf=12 ad=8.7  as=10  pd=63 ps=74  $ mid-rail only, body at vcm
+xn2pb sump  p1e   vcm  vcm  sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 nf=6  ad=4.35 as=5.8 pd=32 ps=42  $ R_p1e 49 ohm at slow
+xn2n  sumn  p1e   vcm  vcm  sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 nf=12 ad=8.7  as=10  pd=63 ps=74
+xn2nb sumn  p1e   vcm  vcm  sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 nf=6  ad=4.35 as=5.8 pd=32 ps=42
 
 * ------------------------------------------------------------------------------
 * Flip-around switches, hold
@@ -62,8 +68,8 @@ xp5n  outn  init_b vcm  vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.3 as=3
 * ------------------------------------------------------------------------------
 * Estimated wire and plate loads
 * ------------------------------------------------------------------------------
-cwbp  bpp   vss  80f     $ plate, wells and wiring
-cwbn  bpn   vss  80f
+cwbp  bpp   vss  120f    $ plate, wells and wiring, two input NMOS wells
+cwbn  bpn   vss  120f
 cwsp  sump  vss  10f     $ top plate wiring
 cwsn  sumn  vss  10f
 

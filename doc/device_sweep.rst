@@ -107,8 +107,11 @@ current shrinks and fast keeps its headroom.
 The OTA was resized on these results. vt was lowered from 0.25 V to 0.20 V
 (10 kohm of res_high_po), each follower was widened to w=40 and the stage-2
 pair to w=40 (both 3.75 uA/um, the followers at 0.15 mA), and the stage-2
-tail to w=100 so that it stays saturated at the lower vs2. The operating point that the ota_ac bench
-prints (``signoff sim signoff/aloholdr.toml ota_ac --corner CORNER``) is listed
+tail to w=100 so that it stays saturated at the lower vs2. For phase margin
+the followers were then given 0.2 mA (w=40 nf=8, 5.0 uA/um, the swept
+follower's density and finger width) and the stage-2 NMOS cascodes l=0.35.
+The operating point that the ota_ac bench prints with these sizes
+(``signoff sim signoff/aloholdr.toml ota_ac --corner CORNER``) is listed
 below.
 
 ======  =====  =====  ===========  ==============  =========  =========
@@ -116,11 +119,13 @@ Corner  vt     vs2    Stage-2      Stage-1         Load drop  Gain
                       gates        outputs
         (V)    (V)    (V)          (V)             (V)        (dB)
 ======  =====  =====  ===========  ==============  =========  =========
-tt      0.200  0.199  0.822        1.420           0.380      61.7
-slow    0.210  0.208  0.888        1.580           0.130      57.3
-fast    0.185  0.186  0.759        1.267           0.622      60.9
+tt      0.200  0.199  0.822        1.435           0.365      61.2
+slow    0.210  0.207  0.888        1.593           0.117      56.1
+fast    0.185  0.186  0.758        1.284           0.606      60.8
 ======  =====  =====  ===========  ==============  =========  =========
 
-The slow drop of 0.13 V is still below the plan's 0.19 V, so the first stage
-gives less than its planned +3 dB at slow, but the gain row holds with 7 dB
-to spare at every corner.
+The slow drop of 0.12 V is still below the plan's 0.19 V, so the first stage
+gives less than its planned +3 dB at slow, but the gain row holds with 6 dB
+to spare at every corner. The stronger followers cost 13 mV of that drop at
+slow, since the servo raises the stage-1 outputs by the followers' larger
+Vgs.

@@ -103,3 +103,45 @@ loop phase margin at fast from 57.5 to 55.6 degrees, against the 55 degree
 row. The follower pole, the stage-2 gate capacitance on the follower's
 transconductance, took the most. The followers now carry 0.15 mA in place of
 0.1 mA, which gave 58.7 degrees at fast and 59.2 at tt, for 0.2 mW more.
+
+11. Phase margin under the pre-layout budget
+--------------------------------------------
+
+loop gave 59.1 degrees at fast and 59.5 at tt, and level_loop 58.2 at fast,
+against the 60 degrees the plan keeps on the schematic before layout adds
+wiring and the wells' junctions. Trials on the loop benches at each corner
+showed the follower pole still first: 0.2 mA per follower gave 1.8 degrees
+at fast, a stage-2 NMOS cascode of 0.35 um in place of 0.5 um gave 1.9
+degrees for 0.4 dB of gain, and a 1.25 pF servo capacitor in place of 1 pF
+gave the level loop 6 degrees. All three are now in ota. With the
+sampler's wider switches (note 13), loop gives 64.8 degrees at fast and
+level_loop 63.6, and the loop's unity gain at slow is 173 MHz against the
+plan's 150 MHz floor.
+
+12. Behavioral resistors silent with pre_set
+--------------------------------------------
+
+``make resistor-noise`` printed zero density for every width-specific
+res_high_po of the kit's ngspice library with ``pre_set enable_noisy_r`` in
+the deck's control section, and the right one with ``set enable_noisy_r``
+in the run folder's .spiceinit. The flag must be set before the netlist is
+read, which pre_set does not do for it on ngspice-45. The target now writes
+the .spiceinit.
+
+13. Gain error from a wider summing-node switch
+-----------------------------------------------
+
+``make sampler-track`` gave a track time constant of 249.6 ps at slow and
+mid-rail, against 250 ps. Two p1e switches of each type in place of one
+brought it to 206.4 ps, but function_tt then gave 3.96 mV against its
+3.9 mV row, and function at tt 3.52 mV in place of 1.79 mV, all of it a
+gain error of 0.7%. Trial runs of function at tt on edited copies of the
+deck placed the cause. 30 fF of plain capacitance on each summing node
+changed nothing, stronger p1e drivers changed nothing, and a doubled p1e
+NMOS alone gave 2.92 mV. The p1e channel charge splits between the summing
+node and vcm through the input switch, whose resistance follows the signal,
+and the p1e pfet_01v8, opened one inverter later, adds to it. The p1e switch
+is now one lvt NMOS of w=60 and one of w=30 with no PMOS, and the input NMOS
+is doubled, whose charge lands on the bottom plate. ``make sampler-track``
+then gave 190.6 ps at slow, and function gave 1.65 mV at tt and
+function_tt 2.21 mV.

@@ -25,17 +25,15 @@ out of the bottom plate and out of the summing node. The input switch then
 carries the probe current alone (Cs blocks DC), and so does the p1e switch,
 so their resistances are read directly.
 
-The input switches of each side are one nfet_01v8_lvt of w=80 and two
-pfet_01v8 of w=80, the p1e switches one of each type of w=60, all l=0.15.
-The input switch bodies sit on the bottom plate, the p1e switch bodies on
-vcm.
+The input switches of each side are two nfet_01v8_lvt of w=80 and two
+pfet_01v8 of w=80, the p1e switch one nfet_01v8_lvt of w=60 and one of w=30,
+all l=0.15. The input switch bodies sit on the bottom plate, the p1e switch
+bodies on vcm.
 
-The figures below come from one run of the bench on all four corners,
-``python3 scripts/sampler_track.py --cell COPY --jobs 2``, where COPY is the
-sampler netlist as it stands except for its two init NMOS (section 3). The
-corners pair the MOS files of the kit's tt, ss and ff library sections with
-the res/cap files of the same side, because the library's own tt, ss and ff
-sections carry typical res/cap only.
+The bench runs at the four corners below. They pair the MOS files of the
+kit's tt, ss and ff library sections with the res/cap files of the same
+side, because the library's own tt, ss and ff sections carry typical res/cap
+only.
 
 =================  =======  ======  =====  =========
 Corner             Process  Supply  Temp   Res/cap
@@ -60,11 +58,11 @@ changes by at most 30% over the input range. The change is taken here as
 3. Results
 ----------
 
-The figures below come from ``make sampler-track`` on the sampler netlist
-as it stands. An earlier form of the cell had each init NMOS as two 4 um
-fingers at l=0.15, which selects the kit's nfet_01v8 bin for widths of 7 um
-and up and gives a negative Pclm, a fatal error in the binned library. The
-init NMOS is now one 8 um finger.
+The figures below come from ``make sampler-track`` (20 s of wall time) on
+the sampler netlist as it stands. An earlier form of the cell had each init
+NMOS as two 4 um fingers at l=0.15, which selects the kit's nfet_01v8 bin
+for widths of 7 um and up and gives a negative Pclm, a fatal error in the
+binned library. The init NMOS is now one 8 um finger.
 
 The switch resistances from the DC sweeps are listed below. Both sides give
 the same change, and the p side is listed.
@@ -73,10 +71,10 @@ the same change, and the p side is listed.
 Corner             R_TG    R_TG    R_TG    R_TG largest  Change   R_p1e
                    0.65 V  0.90 V  1.15 V  (at level)             0.9 V
 =================  ======  ======  ======  ============  =======  ======
-tt                 14      22      38      38 (1.15 V)   175%     32
-slow               16      54      111     202 (1.04 V)  1184%    72
-fast               12      14      19      19 (1.15 V)   60%      22
-fast_low_supply    15      22      28      28 (1.12 V)   85%      35
+tt                 7       12      32      32 (1.15 V)   360%     23
+slow               8       28      110     161 (1.07 V)  1945%    49
+fast               6       8       14      14 (1.15 V)   125%     17
+fast_low_supply    8       13      25      25 (1.15 V)   223%     29
 =================  ======  ======  ======  ============  =======  ======
 
 All resistances are in ohm. The time figures from the step responses follow.
@@ -86,26 +84,27 @@ The mid-rail figure is the worse side's larger of time constant and delay.
 Corner             Mid-rail  Over range    Charged capacitance    Budget
                    (ps)      (ps)          (pF)
 =================  ========  ============  =====================  ===========
-tt                 136.6     128 to 162    1.44 to 1.49           not judged
-slow               249.6     197 to 505    1.56 to 1.63           met
-fast               103.4     101 to 107    1.31 to 1.33           not judged
-fast_low_supply    123.5     117 to 129    1.30 to 1.33           not judged
+tt                 122.7     119 to 159    1.59 to 1.64           not judged
+slow               190.6     171 to 410    1.72 to 1.77           met
+fast               99.5      98 to 105     1.46 to 1.48           not judged
+fast_low_supply    116.9     113 to 132    1.45 to 1.47           not judged
 =================  ========  ============  =====================  ===========
 
-The time constant over the charged capacitance is 2% to 26% below 50 ohm plus
-the two DC resistances at every corner and level, so the DC and transient
-readings are consistent.
+The time constant over the charged capacitance is within 30% below and 1%
+above 50 ohm plus the two DC resistances at every corner and level, so the
+DC and transient readings are consistent.
 
-The time constant budget is met at slow with 0.4 ps to spare. The slow
-mid-rail figure is the p side's delay, and its time constant is 243.7 ps. Any
-plate capacitance or series resistance above the estimates in the cell
-therefore misses the budget. Away from mid-rail the slow figure reaches
-505 ps at 1.025 V, near the 202 ohm peak of R_TG at 1.04 V, where both halves
-of the input switch are weak.
+The time constant budget is met at slow with 59.4 ps to spare. The slow
+mid-rail figure is the p side's delay, and its time constant is 181.0 ps.
+Away from mid-rail the slow figure reaches 410 ps near the 161 ohm peak of
+R_TG at 1.07 V, where both halves of the input switch are weak.
 
 The 30% limit on the input switch resistance change is not met at any corner.
-R_TG changes by 1184% at slow (16 to 202 ohm), 175% at tt (14 to 38 ohm),
-85% at fast_low_supply (15 to 28 ohm) and 60% at fast (12 to 19 ohm).
+R_TG changes by 1945% at slow (8 to 161 ohm), 360% at tt (7 to 32 ohm),
+223% at fast_low_supply (8 to 25 ohm) and 125% at fast (6 to 14 ohm). The
+second NMOS halves R_TG at the low end of the range and leaves the high end,
+where the PMOS halves carry it, so the change grows although every
+resistance falls.
 
 4. Sizes
 --------
@@ -113,6 +112,24 @@ R_TG changes by 1184% at slow (16 to 202 ohm), 175% at tt (14 to 38 ohm),
 No transmission gate of these devices meets the 30% change budget at 1.71 V,
 slow and cold, bodies on the plate side included, since each half turns off
 over part of the 0.5 V range. A switch with a constant gate overdrive (a
-bootstrapped input switch) meets it by construction. Otherwise the budget can be restated on the change of the
-whole time figure over the range, which is 156% at slow (197 to 505 ps), 27%
-at tt, 10% at fast_low_supply and 7% at fast.
+bootstrapped input switch) meets it by construction. Otherwise the budget
+can be restated on the change of the whole time figure over the range, which
+is 139% at slow (171 to 410 ps), 33% at tt, 17% at fast_low_supply and 7% at
+fast.
+
+The cell as first drawn (one input NMOS and one p1e switch of each type of
+w=60 a side) gave 249.6 ps at slow and mid-rail, 0.4 ps inside the budget,
+with R_TG 54 ohm and R_p1e 72 ohm there. The p1e switch is the cheaper place
+for resistance but not for accuracy. Its channel charge splits between the
+summing node and vcm through the input switch, whose resistance follows the
+signal, and shows as gain error in the function bench. Two p1e switches of
+each type gave 206.4 ps here, but raised function at tt from 1.79 to 3.52 mV
+and function_typical to 3.96 mV, over its 3.9 mV row, while 30 fF of plain
+capacitance on each summing node changed function by nothing. The p1e
+pfet_01v8, which opens one inverter after the NMOS, added to the error
+rather than cancelling it. The cell therefore doubles the input NMOS, whose
+charge lands on the bottom plate, makes the p1e switch NMOS only and widens
+that NMOS by half. The bottom-plate estimate rises from 80 to 120 fF for the
+second NMOS's well. In the loop benches the larger plate lowers the unity
+gain at slow from 190 to 173 MHz, above the plan's 150 MHz, and p1 now
+carries about 600 fF from the unchanged clkgen driver.
