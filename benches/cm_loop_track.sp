@@ -1,0 +1,73 @@
+* ==============================================================================
+* cm_loop_track.sp  Common-mode loop gain in track, Middlebrook probe
+* ==============================================================================
+
+.include benches/hold_ac.inc
+.include cells/aloholdr.spice
+
+* ------------------------------------------------------------------------------
+* Track configuration
+* ------------------------------------------------------------------------------
+* Move clk_g_b low before the operating point, so that clkgen holds p1 and
+* p1e high and p2 low. The input switches and the output short then close,
+* the summing nodes sit at vcm, and Cr shares charge with Cc on each side.
+* vctl is still held by capacitors alone, so the Cc fixtures of hold_ac.inc
+* keep its DC point. The Cs fixtures now load each output with 1 Gohm to a
+* summing node at vcm, which is negligible.
+
+* ------------------------------------------------------------------------------
+* Analysis
+* ------------------------------------------------------------------------------
+* Run 1 injects a common-mode voltage, run 2 a common-mode current, both
+* at the OTA outputs. T = (Tv Ti - 1)/(Tv + Ti + 2) is exact for a loop
+* broken at a node with loading on both sides.
+.control
+set num_threads=1
+save vdd outp outn otap oton vcm vprobep#branch vproben#branch xcore.p1 xcore.p1e xcore.p2
+alter vclk_g_b dc = 0
+op
+let cm_error = (v(outp) + v(outn))/2 - v(vcm)
+let cm_error_mv = cm_error*1000
+print cm_error_mv
+
+* track phases, checked before any figure
+let half_vdd = v(vdd)/2
+if v(xcore.p1) < half_vdd or v(xcore.p1e) < half_vdd or v(xcore.p2) > half_vdd
+  set not_track
+end
+if abs(cm_error) > 0.05
+  set cm_off
+end
+
+alter @vprobep[acmag] = 1
+alter @vproben[acmag] = 1
+ac dec 40 10k 10g
+let tv = -(v(otap) + v(oton))/(v(outp) + v(outn))
+
+alter @vprobep[acmag] = 0
+alter @vproben[acmag] = 0
+alter @iprobep[acmag] = 1
+alter @iproben[acmag] = 1
+ac dec 40 10k 10g
+let forward = -(i(vprobep) + i(vproben))/2
+let ti = -forward/(1 + forward)
+
+let t = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
+let t_db = db(t)
+let t_phase = 180/pi*cph(t)
+if $?not_track
+  echo "cm_loop_track: clkgen is not in track, figures withheld"
+else
+  if $?cm_off
+    echo "cm_loop_track: output common mode is more than 50 mV off vcm, figures withheld"
+  else
+    meas ac dc_loop_gain_db find t_db at=10k
+    meas ac unity_gain_hz when t_db=0 fall=1
+    meas ac phase_at_unity find t_phase when t_db=0 fall=1
+    let phase_margin_deg = 180 + phase_at_unity
+    let unity_gain_mhz = unity_gain_hz/1e6
+    print phase_margin_deg unity_gain_mhz
+  end
+end
+.endc
+.end

@@ -1,0 +1,352 @@
+.. ==============================================================================
+.. crossings.rst  Benches at the supply, temperature and passive crossings
+.. ==============================================================================
+
+Supply, temperature and passive crossings
+=========================================
+
+1. Crossings
+------------
+
+The sign-off corners pair each process corner with the supply, temperature
+and resistor and capacitor corner of the same side, as slow (ss, 1.71 V,
+-40 C, res/cap high) and fast (ff, 1.89 V, 85 C, res/cap low) do. The crossings
+below take one of these to the other end of the specification's range of
+1.71 to 1.89 V and -40 to 85 C, or cross the passives against the
+transistors. Each block's shortest bench runs once at each crossing, outside
+CI, and every figure is held to the limit of its sign-off row.
+
+The crossings are listed below.
+
+================  =======  ======  =====  =======  ==========================
+Crossing          Process  Supply  Temp   Res/cap  Run as
+================  =======  ======  =====  =======  ==========================
+slow_high_supply  ss       1.89 V  -40 C  high     slow, ``--at vdd=1.89``
+fast_low_supply   ff       1.71 V  85 C   low      fast, ``--at vdd=1.71``
+slow_rc_low       ss       1.71 V  -40 C  low      corner slow_rc_low
+fast_rc_high      ff       1.89 V  85 C   high     corner fast_rc_high
+typical_cold      tt       1.80 V  -40 C  typical  tt, ``--at temp=-40``
+typical_hot       tt       1.80 V  85 C   typical  tt, ``--at temp=85``
+================  =======  ======  =====  =======  ==========================
+
+The supply and temperature crossings move a corner of
+signoff/aloholdr.toml with ``signoff sim --at``. The passive crossings need
+corners of their own, which crossings/aloholdr_rc.toml defines. That
+configuration lies outside signoff/, because CI runs every configuration
+there. It includes the locked limits file, so its figures are held to the
+same rows, and gives its two corners names of their own (slow_rc_low,
+fast_rc_high), because an included corner cannot be redefined. It copies
+the [library], [spice] and [[bench]] entries that it needs from
+signoff/aloholdr.toml, and adds one row, cm_track_stability, for the CMFB
+loop in track (section 3).
+
+2. Benches
+----------
+
+Each block of aloholdr_core and the macro is covered by its shortest bench,
+as listed below.
+
+=====================  ===============  ===========================================
+Block                  Bench            Reason
+=====================  ===============  ===========================================
+ota                    ota_ac, loop,    gain, main loop and level servo loop, AC
+                       level_loop       benches of about one second each
+trimres                ota_ac           the trim loads set the first stage's gain,
+                                        which ota_ac reads at code zero
+cmfb                   cm_loop,         the CMFB loop in hold (its row) and in
+                       cm_loop_track    track (section 3)
+bias, thctl and        startup          the only bench that releases power-down,
+power-down switches                     three releases of 480 ns each, about
+                                        3.5 minutes
+sampler and clkgen     settle           560 ns of whole-circuit transient against
+                                        955 ns for function_tt, about 45 s, both
+                                        step directions through thctl, clkgen
+                                        and sampler
+=====================  ===============  ===========================================
+
+The trim bench did not run at the crossings. ``signoff sim --samples``
+takes 0 or at least 2 samples, so one sample is not available, and the bench
+takes over 2 CPU-minutes a sample. Its rows stand at typical alone. The
+power and powerdown benches did not run either, because their rows are set
+at one corner each (typical, and fast at 85 C) and neither is a block's
+shortest bench. The function benches and noise did not run, because settle
+is the shorter whole-circuit bench and noise is a stretch row.
+
+3. CMFB loop in track
+---------------------
+
+The cm_loop row is taken in hold. In track, Cr shares charge with Cc (p1
+high, p2 low) and the sampler is in its track configuration, with the input
+switches and the output short closed and the summing nodes at vcm. The
+bench benches/cm_loop_track.sp includes benches/hold_ac.inc and
+cells/aloholdr.spice as cm_loop does, moves clk_g_b low before the
+operating point so that clkgen holds p1 and p1e high and p2 low, and
+withholds its figures unless those three levels are met. The control node
+vctl is still held by capacitors alone, so the 1 Gohm fixture in series
+with vcm - vbcm across each Cc keeps its DC point, as in the hold benches.
+The fixtures across Cs then load each output with 1 Gohm to a summing node
+that the p1e switch holds at vcm, which is negligible. The loop gain is
+read with the same Middlebrook probe at the OTA outputs, and the bench
+prints phase_margin_deg and unity_gain_mhz. The crossings configuration
+holds the phase margin to 55 degrees, the limit of the hold row
+(cm_track_stability).
+
+The two configurations at the sign-off corners are compared below.
+
+======  ===========  ===============  ============  ================
+Corner  Hold margin  Hold unity gain  Track margin  Track unity gain
+======  ===========  ===============  ============  ================
+tt      82.7 deg     115 MHz          74.9 deg      199 MHz
+slow    86.0 deg     125 MHz          81.4 deg      211 MHz
+fast    79.3 deg     103 MHz          68.2 deg      208 MHz
+======  ===========  ===============  ============  ================
+
+Each figure came from ``signoff sim crossings/aloholdr_rc.toml BENCH
+--corner CORNER -j 1 --out build/crossings/CORNER/BENCH``, with BENCH
+cm_loop for hold and cm_loop_track for track. In track the outputs carry
+no sampling capacitor and Cr adds to the sense capacitance, so the unity
+gain is higher and the margin lower than in hold. The track loop keeps at
+least 68.2 degrees (fast) at every corner and crossing.
+
+4. Results
+----------
+
+The figures below come from one run of ``make crossings`` on the schematic
+cells of commit 2236ec7 with the working-tree changes to clkgen, ota and
+sampler that followed it. The run took 5 min 39 s of wall time and 17.1
+CPU-minutes, three simulations at once. Every figure is from the schematic
+with estimated wire loads. The tables are copied from
+build/crossings/tables.rst, which the run writes, and each is introduced by
+the exact commands that made it.
+
+4.1 slow_high_supply, ss at 1.89 V and -40 C, res/cap high
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each bench below ran once at slow_high_supply, by ``signoff sim
+signoff/aloholdr.toml BENCH --corner slow --at vdd=1.89 -j 1 --out
+build/crossings/slow_high_supply/BENCH`` and ``signoff sim
+crossings/aloholdr_rc.toml BENCH --corner slow --at vdd=1.89 -j 1 --out
+build/crossings/slow_high_supply/BENCH`` (cm_loop_track), with BENCH the
+bench's name.
+
+=============  ==================  ===========  ===========  ======  =========  ==========
+Bench          Row                 Figure       Limit        Status  Netlist    Unity gain
+=============  ==================  ===========  ===========  ======  =========  ==========
+ota_ac         gain                63.85 dB     at least 50  met     schematic
+loop           stability           63.04 deg    at least 55  met     schematic  375 MHz
+level_loop     level_stability     68.47 deg    at least 55  met     schematic  83 MHz
+cm_loop        cm_stability        83.64 deg    at least 55  met     schematic  130 MHz
+cm_loop_track  cm_track_stability  78.34 deg    at least 55  met     schematic  221 MHz
+settle         settling            0.001743 mV  at most 2    met     schematic
+startup        startup             145.9 ns     at most 200  met     schematic
+=============  ==================  ===========  ===========  ======  =========  ==========
+
+4.2 fast_low_supply, ff at 1.71 V and 85 C, res/cap low
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each bench below ran once at fast_low_supply, by ``signoff sim
+signoff/aloholdr.toml BENCH --corner fast --at vdd=1.71 -j 1 --out
+build/crossings/fast_low_supply/BENCH`` and ``signoff sim
+crossings/aloholdr_rc.toml BENCH --corner fast --at vdd=1.71 -j 1 --out
+build/crossings/fast_low_supply/BENCH`` (cm_loop_track), with BENCH the
+bench's name.
+
+=============  ==================  ===========  ===========  ======  =========  ==========
+Bench          Row                 Figure       Limit        Status  Netlist    Unity gain
+=============  ==================  ===========  ===========  ======  =========  ==========
+ota_ac         gain                57.59 dB     at least 50  met     schematic
+loop           stability           68.27 deg    at least 55  met     schematic  306 MHz
+level_loop     level_stability     66.78 deg    at least 55  met     schematic  85 MHz
+cm_loop        cm_stability        80.78 deg    at least 55  met     schematic  101 MHz
+cm_loop_track  cm_track_stability  69.96 deg    at least 55  met     schematic  187 MHz
+settle         settling            0.002134 mV  at most 2    met     schematic
+startup        startup             145.9 ns     at most 200  met     schematic
+=============  ==================  ===========  ===========  ======  =========  ==========
+
+4.3 slow_rc_low, ss at 1.71 V and -40 C, res/cap low
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each bench below ran once at slow_rc_low, by ``signoff sim
+crossings/aloholdr_rc.toml BENCH --corner slow_rc_low -j 1 --out
+build/crossings/slow_rc_low/BENCH``, with BENCH the bench's name.
+
+=============  ==================  ===========  ===========  ======  =========  ==========
+Bench          Row                 Figure       Limit        Status  Netlist    Unity gain
+=============  ==================  ===========  ===========  ======  =========  ==========
+ota_ac         gain                58.6 dB      at least 50  met     schematic
+loop           stability           68.38 deg    at least 55  met     schematic  246 MHz
+level_loop     level_stability     70.72 deg    at least 55  met     schematic  76 MHz
+cm_loop        cm_stability        84.37 deg    at least 55  met     schematic  118 MHz
+cm_loop_track  cm_track_stability  79.55 deg    at least 55  met     schematic  212 MHz
+settle         settling            0.001704 mV  at most 2    met     schematic
+startup        startup             147.9 ns     at most 200  met     schematic
+=============  ==================  ===========  ===========  ======  =========  ==========
+
+4.4 fast_rc_high, ff at 1.89 V and 85 C, res/cap high
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each bench below ran once at fast_rc_high, by ``signoff sim
+crossings/aloholdr_rc.toml BENCH --corner fast_rc_high -j 1 --out
+build/crossings/fast_rc_high/BENCH``, with BENCH the bench's name.
+
+=============  ==================  ===========  ===========  ======  =========  ==========
+Bench          Row                 Figure       Limit        Status  Netlist    Unity gain
+=============  ==================  ===========  ===========  ======  =========  ==========
+ota_ac         gain                60.83 dB     at least 50  met     schematic
+loop           stability           62.24 deg    at least 55  met     schematic  381 MHz
+level_loop     level_stability     67.71 deg    at least 55  met     schematic  80 MHz
+cm_loop        cm_stability        82.35 deg    at least 55  met     schematic  111 MHz
+cm_loop_track  cm_track_stability  71.84 deg    at least 55  met     schematic  199 MHz
+settle         settling            0.002013 mV  at most 2    met     schematic
+startup        startup             145.9 ns     at most 200  met     schematic
+=============  ==================  ===========  ===========  ======  =========  ==========
+
+4.5 typical_cold, tt at 1.80 V and -40 C, res/cap typical
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each bench below ran once at typical_cold, by ``signoff sim
+signoff/aloholdr.toml BENCH --corner tt --at temp=-40 -j 1 --out
+build/crossings/typical_cold/BENCH`` and ``signoff sim
+crossings/aloholdr_rc.toml BENCH --corner tt --at temp=-40 -j 1 --out
+build/crossings/typical_cold/BENCH`` (cm_loop_track), with BENCH the bench's
+name.
+
+=============  ==================  ===========  ===========  ======  =========  ==========
+Bench          Row                 Figure       Limit        Status  Netlist    Unity gain
+=============  ==================  ===========  ===========  ======  =========  ==========
+ota_ac         gain                62.03 dB     at least 50  met     schematic
+loop           stability           63.59 deg    at least 55  met     schematic  390 MHz
+level_loop     level_stability     67.02 deg    at least 55  met     schematic  95 MHz
+cm_loop        cm_stability        83.07 deg    at least 55  met     schematic  129 MHz
+cm_loop_track  cm_track_stability  77.91 deg    at least 55  met     schematic  221 MHz
+settle         settling            0.001833 mV  at most 2    met     schematic
+startup        startup             145.9 ns     at most 200  met     schematic
+=============  ==================  ===========  ===========  ======  =========  ==========
+
+4.6 typical_hot, tt at 1.80 V and 85 C, res/cap typical
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each bench below ran once at typical_hot, by ``signoff sim
+signoff/aloholdr.toml BENCH --corner tt --at temp=85 -j 1 --out
+build/crossings/typical_hot/BENCH`` and ``signoff sim
+crossings/aloholdr_rc.toml BENCH --corner tt --at temp=85 -j 1 --out
+build/crossings/typical_hot/BENCH`` (cm_loop_track), with BENCH the bench's
+name.
+
+=============  ==================  ===========  ===========  ======  =========  ==========
+Bench          Row                 Figure       Limit        Status  Netlist    Unity gain
+=============  ==================  ===========  ===========  ======  =========  ==========
+ota_ac         gain                59.9 dB      at least 50  met     schematic
+loop           stability           66.28 deg    at least 55  met     schematic  307 MHz
+level_loop     level_stability     68.43 deg    at least 55  met     schematic  76 MHz
+cm_loop        cm_stability        82.2 deg     at least 55  met     schematic  105 MHz
+cm_loop_track  cm_track_stability  72.7 deg     at least 55  met     schematic  187 MHz
+settle         settling            0.002025 mV  at most 2    met     schematic
+startup        startup             145.9 ns     at most 200  met     schematic
+=============  ==================  ===========  ===========  ======  =========  ==========
+
+4.7 tt, tt at 1.80 V and 27 C, res/cap typical
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each bench below ran once at tt, by ``signoff sim crossings/aloholdr_rc.toml
+BENCH --corner tt -j 1 --out build/crossings/tt/BENCH``, with BENCH the
+bench's name.
+
+=============  ==================  =========  ===========  ======  =========  ==========
+Bench          Row                 Figure     Limit        Status  Netlist    Unity gain
+=============  ==================  =========  ===========  ======  =========  ==========
+ota_ac         gain                61.17 dB   at least 50  met     schematic
+loop           stability           64.88 deg  at least 55  met     schematic  347 MHz
+level_loop     level_stability     67.86 deg  at least 55  met     schematic  84 MHz
+cm_loop        cm_stability        82.68 deg  at least 55  met     schematic  115 MHz
+cm_loop_track  cm_track_stability  74.94 deg  at least 55  met     schematic  199 MHz
+=============  ==================  =========  ===========  ======  =========  ==========
+
+4.8 slow, ss at 1.71 V and -40 C, res/cap high
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each bench below ran once at slow, by ``signoff sim crossings/aloholdr_rc.toml
+BENCH --corner slow -j 1 --out build/crossings/slow/BENCH``, with BENCH the
+bench's name.
+
+=============  ==================  =========  ===========  ======  =========  ==========
+Bench          Row                 Figure     Limit        Status  Netlist    Unity gain
+=============  ==================  =========  ===========  ======  =========  ==========
+ota_ac         gain                56.14 dB   at least 50  met     schematic
+loop           stability           70.89 deg  at least 55  met     schematic  176 MHz
+level_loop     level_stability     76.02 deg  at least 55  met     schematic  44 MHz
+cm_loop        cm_stability        86.04 deg  at least 55  met     schematic  125 MHz
+cm_loop_track  cm_track_stability  81.39 deg  at least 55  met     schematic  211 MHz
+=============  ==================  =========  ===========  ======  =========  ==========
+
+4.9 fast, ff at 1.89 V and 85 C, res/cap low
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each bench below ran once at fast, by ``signoff sim crossings/aloholdr_rc.toml
+BENCH --corner fast -j 1 --out build/crossings/fast/BENCH``, with BENCH the
+bench's name.
+
+=============  ==================  =========  ===========  ======  =========  ==========
+Bench          Row                 Figure     Limit        Status  Netlist    Unity gain
+=============  ==================  =========  ===========  ======  =========  ==========
+ota_ac         gain                60.78 dB   at least 50  met     schematic
+loop           stability           64.7 deg   at least 55  met     schematic  394 MHz
+level_loop     level_stability     63.73 deg  at least 55  met     schematic  99 MHz
+cm_loop        cm_stability        79.32 deg  at least 55  met     schematic  103 MHz
+cm_loop_track  cm_track_stability  68.21 deg  at least 55  met     schematic  208 MHz
+=============  ==================  =========  ===========  ======  =========  ==========
+
+5. Findings
+-----------
+
+Every block works and every row is met at every crossing, so no case is
+added as a row or listed as pending. The worst figure of each row over the
+six crossings is listed below beside the worst over the sign-off corners,
+which the same run takes for the AC benches alone (sections 4.7 to 4.9).
+Settle and startup run at the corners in CI.
+
+==================  ============  ===============  ============  ======  ===========
+Row                 Worst at the  Crossing         Worst at the  Corner  Limit
+                    crossings                      corners
+==================  ============  ===============  ============  ======  ===========
+gain                57.59 dB      fast_low_supply  56.14 dB      slow    at least 50
+stability           62.24 deg     fast_rc_high     64.7 deg      fast    at least 55
+level_stability     66.78 deg     fast_low_supply  63.73 deg     fast    at least 55
+cm_stability        80.78 deg     fast_low_supply  79.33 deg     fast    at least 55
+cm_track_stability  69.96 deg     fast_low_supply  68.21 deg     fast    at least 55
+settling            0.002134 mV   fast_low_supply  not run               at most 2
+startup             147.9 ns      slow_rc_low      not run               at most 200
+==================  ============  ===============  ============  ======  ===========
+
+The main loop's margin is least at fast_rc_high, 2.5 degrees below the fast
+corner. Its unity gain stays close to that at fast (381 against 394 MHz), so
+the lost margin comes from a non-dominant pole that the high resistor
+corner moves down. The stage-1 outputs, loaded by res_high_po, are the
+likely node, which no separate run has confirmed. This is the one row whose
+worst figure falls at a crossing rather than a sign-off corner. It keeps
+7.2 degrees over the row, and 2.2 degrees over the 60 degrees that the
+design review (D3) asks of the schematic before drawing.
+
+The start-up figure moves in whole clock periods, because the first held
+sample follows the release synchroniser and a hold edge. At slow_rc_low the
+earliest release phase lands its first sample within 2 mV one cycle later
+than at the other crossings (147.9 ns against 97.9 ns), and the worst
+release phase still gives 147.9 ns against 200 ns.
+
+6. Running
+----------
+
+``make crossings`` runs every bench at every crossing once, with three
+simulations at once, each in its own folder build/crossings/CROSSING/BENCH.
+It prints one line for each bench and crossing with the figures and the
+row limits they are held to, and the same lines go to
+build/crossings/crossings.txt. build/crossings/crossings.csv holds one line
+per figure with the command that made it, and build/crossings/tables.rst
+holds the tables of section 4. The target exits non-zero when a run fails
+to run or a row is not measured. A missed row is printed as MISSED, listed
+again at the end of the run, and does not change the exit code. Neither CI
+nor ``make check`` calls the target.
+
+``python3 scripts/crossings.py --list`` prints the commands without
+running them, and ``--read`` rebuilds the record from the logs of the last
+run. ``--crossings`` and ``--benches`` run a part of the set.
