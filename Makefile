@@ -11,6 +11,9 @@ all: build/thctl/thctl.spice
 
 include mk/thctl.mk
 include mk/sweep.mk
+include mk/layout.mk
+include mk/resistor_noise.mk
+include mk/crossings.mk
 
 # ------------------------------------------------------------------------------
 # Set-up
@@ -42,11 +45,21 @@ typical: setup
 tests: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup build/thctl/thctl.spice
-	$(SIGNOFF) run signoff/aloholdr.toml | tee build/signoff.log
-	@echo "==== signoff/pending ===="
-	@cat signoff/pending
-	@tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)' \
-	  || { echo "check: sign-off verdict is not PASS or OPEN"; exit 1; }
+# Every configuration in signoff/ is run whole, and each must end PASS or
+# OPEN. The pending list is printed once, after the last.
+
+SIGNOFF_CONFIGS := $(sort $(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
+
+signoff: setup build/thctl/thctl.spice $(LAYOUT_GDS) $(WELLS_BUILT)
+	@status=0; \
+	for config in $(SIGNOFF_CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  $(SIGNOFF) run $$config | tee build/signoff_$$name.log; \
+	  tail -n 1 build/signoff_$$name.log | grep -Eq '^SIGNOFF (PASS|OPEN)' \
+	    || { echo "check: $$config verdict is not PASS or OPEN"; status=1; }; \
+	done; \
+	echo "==== signoff/pending ===="; \
+	cat signoff/pending; \
+	exit $$status
 
 check: tests signoff
