@@ -14,5 +14,5 @@ CROSSINGS_BUILD := build/crossings
 # Supply, temperature and passive crossings, three simulations at once
 # ------------------------------------------------------------------------------
 
-crossings: setup
+crossings: setup $(LAYOUT_GDS)
 	$(PYTHON) scripts/crossings.py --out $(CROSSINGS_BUILD) --jobs 3
