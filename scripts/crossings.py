@@ -277,6 +277,27 @@ class Result:
     log:    Path
 
 
+def amplifier_netlist(folder):
+    """"extracted core" or "schematic": which amplifier netlist signoff simulated."""
+    netlists = Path(folder) / "netlists"
+    if (netlists / "amplifier.spice").is_file():
+        return "extracted core"
+    if (netlists / "amplifier.schematic.spice").is_file():
+        return "schematic"
+    return None
+
+
+def label_netlist(answer, folder):
+    """Names each row's netlist by the amplifier that was simulated."""
+    netlist = amplifier_netlist(folder)
+    if netlist is None:
+        answer.failures.append(f"no amplifier netlist in {Path(folder) / 'netlists'}")
+        return answer
+    for row in answer.rows:
+        row.netlist = netlist
+    return answer
+
+
 def expected_rows(job, configurations):
     rows = configurations[job.config].rows
     return [name for name, figure in rows.items() if figure.split(".")[0] == job.bench]
@@ -291,7 +312,7 @@ def run(job, configurations):
     log = job.folder / "signoff.log"
     log.write_text(f"$ {job.text()}\n" + text + f"exit code {process.returncode}\n")
     answer = read_answer(text, job.bench, job.crossing.corner, process.returncode, expected_rows(job, configurations))
-    return Result(job, answer, log)
+    return Result(job, label_netlist(answer, job.folder), log)
 
 
 def read_log(job, configurations):
@@ -304,7 +325,7 @@ def read_log(job, configurations):
         return Result(job, answer, log)
     text = "\n".join(lines[1:-1])
     answer = read_answer(text, job.bench, job.crossing.corner, int(ending[1]), expected_rows(job, configurations))
-    return Result(job, answer, log)
+    return Result(job, label_netlist(answer, job.folder), log)
 
 
 def held(result, configuration):

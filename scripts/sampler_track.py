@@ -59,8 +59,8 @@ FIT_LOW     = 0.03        # and where it stops
 
 # Switch groups of the cell, for --scale
 GROUPS = {
-    "input":    ("xn1p", "xp1p", "xn1n", "xp1n"),
-    "summing":  ("xn2p", "xp2p", "xn2n", "xp2n"),
+    "input":    ("xn1p", "xn1pb", "xp1pa", "xp1pb", "xn1n", "xn1nb", "xp1na", "xp1nb"),
+    "summing":  ("xn2p", "xn2pb", "xn2n", "xn2nb"),
     "flip":     ("xn3p", "xp3p", "xn3n", "xp3n"),
 }
 

@@ -233,11 +233,13 @@ def test_read_log(tmp_path):
     # no log
     assert crossings.read_log(job, configurations).answer.failures
 
-    job.folder.mkdir(parents=True)
+    (job.folder / "netlists").mkdir(parents=True)
+    (job.folder / "netlists" / "amplifier.spice").write_text("* extracted\n")
     log = job.folder / "signoff.log"
     log.write_text(f"$ {job.text()}\n{LOOP_MET}exit code 0\n")
     answer = crossings.read_log(job, configurations).answer
     assert answer.failures == [] and answer.rows[0].value == 57.672
+    assert answer.rows[0].netlist == "extracted core"
 
     # a log of another command, or one cut before its exit code
     log.write_text(f"$ {job.text().replace('1.89', '1.71')}\n{LOOP_MET}exit code 0\n")
@@ -259,3 +261,24 @@ def test_corner_without_process_fails(tmp_path):
     (tmp_path / "own.toml").write_text('[[corner]]\nname = "slow"\nvdd = 1.71\ntemp = -40\n')
     with pytest.raises(crossings.CrossingError):
         crossings.read_configuration("own.toml", root=tmp_path)
+
+
+# ------------------------------------------------------------------------------
+# Amplifier netlist of a run
+# ------------------------------------------------------------------------------
+
+def test_rows_name_the_extracted_or_schematic_amplifier(tmp_path):
+    for name, expected in (("amplifier.spice", "extracted core"), ("amplifier.schematic.spice", "schematic")):
+        folder = tmp_path / expected
+        (folder / "netlists").mkdir(parents=True)
+        (folder / "netlists" / name).write_text("* netlist\n")
+        answer = crossings.Answer(rows=[crossings.Row("gain", "met", 60.0, "dB", "at least 50", "the schematic")])
+        crossings.label_netlist(answer, folder)
+        assert answer.rows[0].netlist == expected
+        assert not answer.failures
+
+
+def test_run_without_amplifier_netlist_fails(tmp_path):
+    answer = crossings.Answer(rows=[crossings.Row("gain", "met", 60.0, "dB", "at least 50", "schematic")])
+    crossings.label_netlist(answer, tmp_path)
+    assert answer.failures

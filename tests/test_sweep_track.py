@@ -586,3 +586,9 @@ def test_report_step_table():
     assert float(first[6]) == pytest.approx(200.0, abs=0.05)
     assert float(first[7]) == pytest.approx(50 + 80 + 120, abs=0.05)
     assert float(last[7]) == pytest.approx(50 + 70 + 130, abs=0.05)
+
+
+def test_switch_groups_name_instances_of_the_cell():
+    instances = {line.split()[0] for line in track.CELL.read_text().splitlines() if line.startswith("x")}
+    for group, names in track.GROUPS.items():
+        assert set(names) <= instances, group
