@@ -96,26 +96,27 @@ The two configurations at the sign-off corners are compared below.
 ======  ===========  ===============  ============  ================
 Corner  Hold margin  Hold unity gain  Track margin  Track unity gain
 ======  ===========  ===============  ============  ================
-tt      82.7 deg     115 MHz          74.9 deg      199 MHz
-slow    86.0 deg     125 MHz          81.4 deg      211 MHz
-fast    79.3 deg     103 MHz          68.2 deg      208 MHz
+tt      82.5 deg     97 MHz           74.8 deg      170 MHz
+slow    86.1 deg     106 MHz          81.2 deg      188 MHz
+fast    79.2 deg     87 MHz           66.3 deg      178 MHz
 ======  ===========  ===============  ============  ================
 
 Each figure came from ``signoff sim crossings/aloholdr_rc.toml BENCH
---corner CORNER -j 1 --out build/crossings/CORNER/BENCH``, with BENCH
-cm_loop for hold and cm_loop_track for track. In track the outputs carry
+--corner CORNER -j 1 --out build/crossings/CORNER/BENCH`` in the run of
+section 4, with BENCH cm_loop for hold and cm_loop_track for track. In track the outputs carry
 no sampling capacitor and Cr adds to the sense capacitance, so the unity
 gain is higher and the margin lower than in hold. The track loop keeps at
-least 68.2 degrees (fast) at every corner and crossing.
+least 66.3 degrees (fast) at every corner and crossing.
 
 4. Results
 ----------
 
-The figures below come from one run of ``make crossings`` on the schematic
-cells of commit 2236ec7 with the working-tree changes to clkgen, ota and
-sampler that followed it. The run took 5 min 39 s of wall time and 17.1
-CPU-minutes, three simulations at once. Every figure is from the schematic
-with estimated wire loads. The tables are copied from
+The figures below come from one run of ``make crossings`` on commit 3eaa7db,
+with the amplifier extracted from the GDS that layout/amplifier.py draws and
+its well junctions added back (cells/amplifier_wells.spice). bias, sampler,
+clkgen and thctl are schematic with estimated wire loads. The run took
+1031 s of wall time and 43.0 CPU-minutes, three simulations at once, while a
+trim run shared the machine. The tables are copied from
 build/crossings/tables.rst, which the run writes, and each is introduced by
 the exact commands that made it.
 
@@ -129,17 +130,17 @@ crossings/aloholdr_rc.toml BENCH --corner slow --at vdd=1.89 -j 1 --out
 build/crossings/slow_high_supply/BENCH`` (cm_loop_track), with BENCH the
 bench's name.
 
-=============  ==================  ===========  ===========  ======  =========  ==========
-Bench          Row                 Figure       Limit        Status  Netlist    Unity gain
-=============  ==================  ===========  ===========  ======  =========  ==========
-ota_ac         gain                63.85 dB     at least 50  met     schematic
-loop           stability           63.04 deg    at least 55  met     schematic  375 MHz
-level_loop     level_stability     68.47 deg    at least 55  met     schematic  83 MHz
-cm_loop        cm_stability        83.64 deg    at least 55  met     schematic  130 MHz
-cm_loop_track  cm_track_stability  78.34 deg    at least 55  met     schematic  221 MHz
-settle         settling            0.001743 mV  at most 2    met     schematic
-startup        startup             145.9 ns     at most 200  met     schematic
-=============  ==================  ===========  ===========  ======  =========  ==========
+=============  ==================  ===========  ===========  ======  ==============  ==========
+Bench          Row                 Figure       Limit        Status  Netlist         Unity gain
+=============  ==================  ===========  ===========  ======  ==============  ==========
+ota_ac         gain                63.8 dB      at least 50  met     extracted core
+loop           stability           63.26 deg    at least 55  met     extracted core  326 MHz
+level_loop     level_stability     65.67 deg    at least 55  met     extracted core  72 MHz
+cm_loop        cm_stability        83.44 deg    at least 55  met     extracted core  110 MHz
+cm_loop_track  cm_track_stability  78.62 deg    at least 55  met     extracted core  190 MHz
+settle         settling            0.001425 mV  at most 2    met     extracted core
+startup        startup             145.9 ns     at most 200  met     extracted core
+=============  ==================  ===========  ===========  ======  ==============  ==========
 
 4.2 fast_low_supply, ff at 1.71 V and 85 C, res/cap low
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -151,17 +152,17 @@ crossings/aloholdr_rc.toml BENCH --corner fast --at vdd=1.71 -j 1 --out
 build/crossings/fast_low_supply/BENCH`` (cm_loop_track), with BENCH the
 bench's name.
 
-=============  ==================  ===========  ===========  ======  =========  ==========
-Bench          Row                 Figure       Limit        Status  Netlist    Unity gain
-=============  ==================  ===========  ===========  ======  =========  ==========
-ota_ac         gain                57.59 dB     at least 50  met     schematic
-loop           stability           68.27 deg    at least 55  met     schematic  306 MHz
-level_loop     level_stability     66.78 deg    at least 55  met     schematic  85 MHz
-cm_loop        cm_stability        80.78 deg    at least 55  met     schematic  101 MHz
-cm_loop_track  cm_track_stability  69.96 deg    at least 55  met     schematic  187 MHz
-settle         settling            0.002134 mV  at most 2    met     schematic
-startup        startup             145.9 ns     at most 200  met     schematic
-=============  ==================  ===========  ===========  ======  =========  ==========
+=============  ==================  ==========  ===========  ======  ==============  ==========
+Bench          Row                 Figure      Limit        Status  Netlist         Unity gain
+=============  ==================  ==========  ===========  ======  ==============  ==========
+ota_ac         gain                57.64 dB    at least 50  met     extracted core
+loop           stability           67.28 deg   at least 55  met     extracted core  271 MHz
+level_loop     level_stability     64.06 deg   at least 55  met     extracted core  75 MHz
+cm_loop        cm_stability        80.73 deg   at least 55  met     extracted core  85 MHz
+cm_loop_track  cm_track_stability  69.02 deg   at least 55  met     extracted core  159 MHz
+settle         settling            0.00189 mV  at most 2    met     extracted core
+startup        startup             145.9 ns    at most 200  met     extracted core
+=============  ==================  ==========  ===========  ======  ==============  ==========
 
 4.3 slow_rc_low, ss at 1.71 V and -40 C, res/cap low
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -170,17 +171,17 @@ Each bench below ran once at slow_rc_low, by ``signoff sim
 crossings/aloholdr_rc.toml BENCH --corner slow_rc_low -j 1 --out
 build/crossings/slow_rc_low/BENCH``, with BENCH the bench's name.
 
-=============  ==================  ===========  ===========  ======  =========  ==========
-Bench          Row                 Figure       Limit        Status  Netlist    Unity gain
-=============  ==================  ===========  ===========  ======  =========  ==========
-ota_ac         gain                58.6 dB      at least 50  met     schematic
-loop           stability           68.38 deg    at least 55  met     schematic  246 MHz
-level_loop     level_stability     70.72 deg    at least 55  met     schematic  76 MHz
-cm_loop        cm_stability        84.37 deg    at least 55  met     schematic  118 MHz
-cm_loop_track  cm_track_stability  79.55 deg    at least 55  met     schematic  212 MHz
-settle         settling            0.001704 mV  at most 2    met     schematic
-startup        startup             147.9 ns     at most 200  met     schematic
-=============  ==================  ===========  ===========  ======  =========  ==========
+=============  ==================  ============  ===========  ======  ==============  ==========
+Bench          Row                 Figure        Limit        Status  Netlist         Unity gain
+=============  ==================  ============  ===========  ======  ==============  ==========
+ota_ac         gain                58.5 dB       at least 50  met     extracted core
+loop           stability           67.43 deg     at least 55  met     extracted core  214 MHz
+level_loop     level_stability     68.05 deg     at least 55  met     extracted core  66 MHz
+cm_loop        cm_stability        84.46 deg     at least 55  met     extracted core  99 MHz
+cm_loop_track  cm_track_stability  79.36 deg     at least 55  met     extracted core  188 MHz
+settle         settling            0.0004213 mV  at most 2    met     extracted core
+startup        startup             197.9 ns      at most 200  met     extracted core
+=============  ==================  ============  ===========  ======  ==============  ==========
 
 4.4 fast_rc_high, ff at 1.89 V and 85 C, res/cap high
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -189,17 +190,17 @@ Each bench below ran once at fast_rc_high, by ``signoff sim
 crossings/aloholdr_rc.toml BENCH --corner fast_rc_high -j 1 --out
 build/crossings/fast_rc_high/BENCH``, with BENCH the bench's name.
 
-=============  ==================  ===========  ===========  ======  =========  ==========
-Bench          Row                 Figure       Limit        Status  Netlist    Unity gain
-=============  ==================  ===========  ===========  ======  =========  ==========
-ota_ac         gain                60.83 dB     at least 50  met     schematic
-loop           stability           62.24 deg    at least 55  met     schematic  381 MHz
-level_loop     level_stability     67.71 deg    at least 55  met     schematic  80 MHz
-cm_loop        cm_stability        82.35 deg    at least 55  met     schematic  111 MHz
-cm_loop_track  cm_track_stability  71.84 deg    at least 55  met     schematic  199 MHz
-settle         settling            0.002013 mV  at most 2    met     schematic
-startup        startup             145.9 ns     at most 200  met     schematic
-=============  ==================  ===========  ===========  ======  =========  ==========
+=============  ==================  ===========  ===========  ======  ==============  ==========
+Bench          Row                 Figure       Limit        Status  Netlist         Unity gain
+=============  ==================  ===========  ===========  ======  ==============  ==========
+ota_ac         gain                60.84 dB     at least 50  met     extracted core
+loop           stability           62.08 deg    at least 55  met     extracted core  337 MHz
+level_loop     level_stability     64.93 deg    at least 55  met     extracted core  70 MHz
+cm_loop        cm_stability        82.08 deg    at least 55  met     extracted core  95 MHz
+cm_loop_track  cm_track_stability  69.96 deg    at least 55  met     extracted core  172 MHz
+settle         settling            0.001856 mV  at most 2    met     extracted core
+startup        startup             145.9 ns     at most 200  met     extracted core
+=============  ==================  ===========  ===========  ======  ==============  ==========
 
 4.5 typical_cold, tt at 1.80 V and -40 C, res/cap typical
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -211,17 +212,17 @@ crossings/aloholdr_rc.toml BENCH --corner tt --at temp=-40 -j 1 --out
 build/crossings/typical_cold/BENCH`` (cm_loop_track), with BENCH the bench's
 name.
 
-=============  ==================  ===========  ===========  ======  =========  ==========
-Bench          Row                 Figure       Limit        Status  Netlist    Unity gain
-=============  ==================  ===========  ===========  ======  =========  ==========
-ota_ac         gain                62.03 dB     at least 50  met     schematic
-loop           stability           63.59 deg    at least 55  met     schematic  390 MHz
-level_loop     level_stability     67.02 deg    at least 55  met     schematic  95 MHz
-cm_loop        cm_stability        83.07 deg    at least 55  met     schematic  129 MHz
-cm_loop_track  cm_track_stability  77.91 deg    at least 55  met     schematic  221 MHz
-settle         settling            0.001833 mV  at most 2    met     schematic
-startup        startup             145.9 ns     at most 200  met     schematic
-=============  ==================  ===========  ===========  ======  =========  ==========
+=============  ==================  ===========  ===========  ======  ==============  ==========
+Bench          Row                 Figure       Limit        Status  Netlist         Unity gain
+=============  ==================  ===========  ===========  ======  ==============  ==========
+ota_ac         gain                62.03 dB     at least 50  met     extracted core
+loop           stability           63.44 deg    at least 55  met     extracted core  341 MHz
+level_loop     level_stability     64.3 deg     at least 55  met     extracted core  83 MHz
+cm_loop        cm_stability        82.95 deg    at least 55  met     extracted core  108 MHz
+cm_loop_track  cm_track_stability  78.26 deg    at least 55  met     extracted core  191 MHz
+settle         settling            0.001499 mV  at most 2    met     extracted core
+startup        startup             145.9 ns     at most 200  met     extracted core
+=============  ==================  ===========  ===========  ======  ==============  ==========
 
 4.6 typical_hot, tt at 1.80 V and 85 C, res/cap typical
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -233,17 +234,17 @@ crossings/aloholdr_rc.toml BENCH --corner tt --at temp=85 -j 1 --out
 build/crossings/typical_hot/BENCH`` (cm_loop_track), with BENCH the bench's
 name.
 
-=============  ==================  ===========  ===========  ======  =========  ==========
-Bench          Row                 Figure       Limit        Status  Netlist    Unity gain
-=============  ==================  ===========  ===========  ======  =========  ==========
-ota_ac         gain                59.9 dB      at least 50  met     schematic
-loop           stability           66.28 deg    at least 55  met     schematic  307 MHz
-level_loop     level_stability     68.43 deg    at least 55  met     schematic  76 MHz
-cm_loop        cm_stability        82.2 deg     at least 55  met     schematic  105 MHz
-cm_loop_track  cm_track_stability  72.7 deg     at least 55  met     schematic  187 MHz
-settle         settling            0.002025 mV  at most 2    met     schematic
-startup        startup             145.9 ns     at most 200  met     schematic
-=============  ==================  ===========  ===========  ======  =========  ==========
+=============  ==================  ===========  ===========  ======  ==============  ==========
+Bench          Row                 Figure       Limit        Status  Netlist         Unity gain
+=============  ==================  ===========  ===========  ======  ==============  ==========
+ota_ac         gain                59.9 dB      at least 50  met     extracted core
+loop           stability           65.72 deg    at least 55  met     extracted core  271 MHz
+level_loop     level_stability     65.61 deg    at least 55  met     extracted core  67 MHz
+cm_loop        cm_stability        82.08 deg    at least 55  met     extracted core  89 MHz
+cm_loop_track  cm_track_stability  71.86 deg    at least 55  met     extracted core  159 MHz
+settle         settling            0.001795 mV  at most 2    met     extracted core
+startup        startup             145.9 ns     at most 200  met     extracted core
+=============  ==================  ===========  ===========  ======  ==============  ==========
 
 4.7 tt, tt at 1.80 V and 27 C, res/cap typical
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -252,15 +253,15 @@ Each bench below ran once at tt, by ``signoff sim crossings/aloholdr_rc.toml
 BENCH --corner tt -j 1 --out build/crossings/tt/BENCH``, with BENCH the
 bench's name.
 
-=============  ==================  =========  ===========  ======  =========  ==========
-Bench          Row                 Figure     Limit        Status  Netlist    Unity gain
-=============  ==================  =========  ===========  ======  =========  ==========
-ota_ac         gain                61.17 dB   at least 50  met     schematic
-loop           stability           64.88 deg  at least 55  met     schematic  347 MHz
-level_loop     level_stability     67.86 deg  at least 55  met     schematic  84 MHz
-cm_loop        cm_stability        82.68 deg  at least 55  met     schematic  115 MHz
-cm_loop_track  cm_track_stability  74.94 deg  at least 55  met     schematic  199 MHz
-=============  ==================  =========  ===========  ======  =========  ==========
+=============  ==================  =========  ===========  ======  ==============  ==========
+Bench          Row                 Figure     Limit        Status  Netlist         Unity gain
+=============  ==================  =========  ===========  ======  ==============  ==========
+ota_ac         gain                61.18 dB   at least 50  met     extracted core
+loop           stability           64.5 deg   at least 55  met     extracted core  305 MHz
+level_loop     level_stability     65.08 deg  at least 55  met     extracted core  74 MHz
+cm_loop        cm_stability        82.55 deg  at least 55  met     extracted core  97 MHz
+cm_loop_track  cm_track_stability  74.81 deg  at least 55  met     extracted core  170 MHz
+=============  ==================  =========  ===========  ======  ==============  ==========
 
 4.8 slow, ss at 1.71 V and -40 C, res/cap high
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -269,15 +270,15 @@ Each bench below ran once at slow, by ``signoff sim crossings/aloholdr_rc.toml
 BENCH --corner slow -j 1 --out build/crossings/slow/BENCH``, with BENCH the
 bench's name.
 
-=============  ==================  =========  ===========  ======  =========  ==========
-Bench          Row                 Figure     Limit        Status  Netlist    Unity gain
-=============  ==================  =========  ===========  ======  =========  ==========
-ota_ac         gain                56.14 dB   at least 50  met     schematic
-loop           stability           70.89 deg  at least 55  met     schematic  176 MHz
-level_loop     level_stability     76.02 deg  at least 55  met     schematic  44 MHz
-cm_loop        cm_stability        86.04 deg  at least 55  met     schematic  125 MHz
-cm_loop_track  cm_track_stability  81.39 deg  at least 55  met     schematic  211 MHz
-=============  ==================  =========  ===========  ======  =========  ==========
+=============  ==================  =========  ===========  ======  ==============  ==========
+Bench          Row                 Figure     Limit        Status  Netlist         Unity gain
+=============  ==================  =========  ===========  ======  ==============  ==========
+ota_ac         gain                55.97 dB   at least 50  met     extracted core
+loop           stability           69.82 deg  at least 55  met     extracted core  153 MHz
+level_loop     level_stability     73.16 deg  at least 55  met     extracted core  40 MHz
+cm_loop        cm_stability        86.09 deg  at least 55  met     extracted core  106 MHz
+cm_loop_track  cm_track_stability  81.2 deg   at least 55  met     extracted core  188 MHz
+=============  ==================  =========  ===========  ======  ==============  ==========
 
 4.9 fast, ff at 1.89 V and 85 C, res/cap low
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -286,15 +287,15 @@ Each bench below ran once at fast, by ``signoff sim crossings/aloholdr_rc.toml
 BENCH --corner fast -j 1 --out build/crossings/fast/BENCH``, with BENCH the
 bench's name.
 
-=============  ==================  =========  ===========  ======  =========  ==========
-Bench          Row                 Figure     Limit        Status  Netlist    Unity gain
-=============  ==================  =========  ===========  ======  =========  ==========
-ota_ac         gain                60.78 dB   at least 50  met     schematic
-loop           stability           64.7 deg   at least 55  met     schematic  394 MHz
-level_loop     level_stability     63.73 deg  at least 55  met     schematic  99 MHz
-cm_loop        cm_stability        79.32 deg  at least 55  met     schematic  103 MHz
-cm_loop_track  cm_track_stability  68.21 deg  at least 55  met     schematic  208 MHz
-=============  ==================  =========  ===========  ======  =========  ==========
+=============  ==================  =========  ===========  ======  ==============  ==========
+Bench          Row                 Figure     Limit        Status  Netlist         Unity gain
+=============  ==================  =========  ===========  ======  ==============  ==========
+ota_ac         gain                60.8 dB    at least 50  met     extracted core
+loop           stability           64.19 deg  at least 55  met     extracted core  347 MHz
+level_loop     level_stability     61.16 deg  at least 55  met     extracted core  87 MHz
+cm_loop        cm_stability        79.22 deg  at least 55  met     extracted core  87 MHz
+cm_loop_track  cm_track_stability  66.33 deg  at least 55  met     extracted core  178 MHz
+=============  ==================  =========  ===========  ======  ==============  ==========
 
 5. Findings
 -----------
@@ -309,29 +310,35 @@ Settle and startup run at the corners in CI.
 Row                 Worst at the  Crossing         Worst at the  Corner  Limit
                     crossings                      corners
 ==================  ============  ===============  ============  ======  ===========
-gain                57.59 dB      fast_low_supply  56.14 dB      slow    at least 50
-stability           62.24 deg     fast_rc_high     64.7 deg      fast    at least 55
-level_stability     66.78 deg     fast_low_supply  63.73 deg     fast    at least 55
-cm_stability        80.78 deg     fast_low_supply  79.33 deg     fast    at least 55
-cm_track_stability  69.96 deg     fast_low_supply  68.21 deg     fast    at least 55
-settling            0.002134 mV   fast_low_supply  not run               at most 2
-startup             147.9 ns      slow_rc_low      not run               at most 200
+gain                57.64 dB      fast_low_supply  55.97 dB      slow    at least 50
+stability           62.08 deg     fast_rc_high     64.19 deg     fast    at least 55
+level_stability     64.06 deg     fast_low_supply  61.16 deg     fast    at least 55
+cm_stability        80.73 deg     fast_low_supply  79.22 deg     fast    at least 55
+cm_track_stability  69.02 deg     fast_low_supply  66.33 deg     fast    at least 55
+settling            0.00189 mV    fast_low_supply  not run               at most 2
+startup             197.9 ns      slow_rc_low      not run               at most 200
 ==================  ============  ===============  ============  ======  ===========
 
-The main loop's margin is least at fast_rc_high, 2.5 degrees below the fast
-corner. Its unity gain stays close to that at fast (381 against 394 MHz), so
-the lost margin comes from a non-dominant pole that the high resistor
-corner moves down. The stage-1 outputs, loaded by res_high_po, are the
-likely node, which no separate run has confirmed. This is the one row whose
-worst figure falls at a crossing rather than a sign-off corner. It keeps
-7.2 degrees over the row, and 2.2 degrees over the 60 degrees that the
-design review (D3) asks of the schematic before drawing.
+The main loop's margin is least at fast_rc_high, 2.1 degrees below the fast
+corner, with its unity gain close to that at fast. The high resistor corner
+moves a non-dominant pole down, most likely that of the stage-1 outputs,
+which res_high_po loads. No separate run has confirmed the node. It keeps
+7.1 degrees over the row.
 
-The start-up figure moves in whole clock periods, because the first held
-sample follows the release synchroniser and a hold edge. At slow_rc_low the
-earliest release phase lands its first sample within 2 mV one cycle later
-than at the other crossings (147.9 ns against 97.9 ns), and the worst
-release phase still gives 147.9 ns against 200 ns.
+Start-up at slow_rc_low meets its row by 2.1 ns, two clock periods later
+than at every other crossing for the release just before a rising clk edge
+(197.9 ns against 97.9 ns). A rerun of that release with the core's bias
+and CMFB nodes saved (the run folder's deck with a longer save list) showed
+the cause. While init is still high and the bias starts, the stage-2 loads
+come up before the servo and the stage-2 tail, and the OTA pulls both
+outputs to 1.19 V against the sampler's init switches. Cc then leaves init
+holding vctl 0.42 V below the outputs, where its steady state is vcm - vbcm,
+0.15 V above them. The switched-capacitor CMFB removes that error by about
+a fifth each cycle, because the stage-2 tail gate loads vctl beside Cc, and
+the first held samples carry 15.3 and 2.6 mV of the common-mode error into
+the differential output. The figure moves in whole clock periods, so one
+more period would miss the row. It is recorded here as the case closest to
+its limit, and no design change was made for it.
 
 6. Running
 ----------

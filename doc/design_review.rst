@@ -141,7 +141,8 @@ Each was simulated with the shortest bench that shows it.
      - serious, held by analysis
      - One drawn core cell placing and wiring ota, trimres and cmfb,
        simulated extracted at every corner.
-     - not built yet: the drawn core is a row of signoff/pending.
+     - every row of signoff/aloholdr.toml runs on the extracted amplifier;
+       signoff/amplifier.toml judges its DRC, LVS and loop.
    * - S4
      - The 0.05 mV repeat check rejects most good parts on a real tester,
        whose readings carry about 160 uV rms of noise.
@@ -157,3 +158,99 @@ Each was simulated with the shortest bench that shows it.
        anywhere from 0 to 20 uA before then.
      - startup bench drives iref off until 8 ns after release and settled
        at 10 ns.
+
+3. Review of the drawn core
+---------------------------
+
+The plan for the drawn amplifier, the model and the logic flow was reviewed
+once more against the first-cut circuit and its results. D1 and D2 were
+confirmed by probe simulations and a probe layout, the others by reading.
+Each finding, its fix and its cover are listed below. The figures come from
+the runs that the README names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - Magic writes drawn res_high_po as the width-specific models, which
+       in the kit's ngspice library are behavioral resistors 9 to 14%
+       above the generic model at w = 0.35 um and silent in .noise. The
+       trim range would shrink on extraction and the noise estimate read
+       low.
+     - serious
+     - Every res_high_po of the schematic names its width-specific model,
+       and the trim shunts are chains of equal unit strips drawn one for
+       one. Every configuration sets enable_noisy_r. The combined library
+       that sign-off loads wraps the generic model in these names, so the
+       schematic and the extraction simulate the same resistor there.
+     - trim rows on the extracted core at typical; ``make
+       resistor-noise`` (doc/resistor_noise.rst), which holds each model
+       used, in both libraries, to 4kT/R; the noise row.
+   * - D2
+     - Magic extracts an isolated p-well as a plain 0.12 fF/um2 area
+       capacitance, well under the junction the schematic estimates, so the
+       extracted core would show more phase margin than silicon.
+     - serious
+     - layout/wells.py measures each pocket's area and perimeter in the GDS
+       and writes the missing junction into cells/amplifier_wells.spice,
+       which aloholdr_core adds outside the drawn cell. Sign-off rebuilds
+       that file from the GDS and compares.
+     - stability, level_stability and cm_stability rows on the extracted
+       core with the added junctions; the capacitance table of the
+       datasheet; the rebuilt check.
+   * - D3
+     - The first cut kept 58.7 and 58.2 degrees at fast on the schematic,
+       3 to 4 degrees above the row, before layout parasitics.
+     - serious
+     - 0.2 mA per follower, stage-2 NMOS cascodes of 0.35 um and a 1.25 pF
+       servo capacitor (doc/failures.rst, note 11). The schematic then
+       held at least 63.6 degrees at every corner.
+     - stability and level_stability rows at every corner, on the
+       schematic before drawing and on the extracted core.
+   * - D4
+     - A fault patch inside cells/ota.spice cannot act on the extracted
+       amplifier.
+     - serious
+     - The stage-2 PMOS cascode and load gates (vcp2, vbp2) are amplifier
+       ports, tied to vcp and vbp at the instance in cells/aloholdr.spice.
+     - not built yet: the fault that swaps them needs the model bench, and
+       both stand in signoff/pending.
+   * - D5
+     - A stock flow that synthesises thctl again loses the nor2_4 on
+       clk_g_b and adds over 1 ns of aperture delay.
+     - serious
+     - The flow is to start from the committed gate netlist.
+     - not built yet: the flow stands in signoff/pending.
+   * - D6
+     - Extraction multiplies CI's cost, and fingers merged with m= would
+       share one mismatch draw.
+     - serious for mismatch, minor for cost
+     - layout/amplifier.py draws every finger as its own device and no
+       netlist merges fingers with m=. CI records its CPU-minutes.
+     - trim rows on the extracted core; CPU-minutes of the CI run in the
+       README.
+   * - D7
+     - The kit's standard-cell SPICE carries no junction areas, so thctl's
+       junctions simulate as zero.
+     - minor
+     - None in the netlist. The datasheet states it. thctl drives only
+       clkgen's input and the trim and power-down lines, whose own
+       capacitance dominates.
+     - datasheet, section 8.
+   * - D8
+     - The model's track equation left out R_p1e and the plate's parasitic.
+     - minor
+     - The plan's model equation includes both.
+     - not built yet: the model stands in signoff/pending.
+   * - D9
+     - The CMFB loop was measured in hold only.
+     - minor
+     - benches/cm_loop_track.sp measures it in track.
+     - ``make crossings`` at the three corners and every crossing
+       (doc/crossings.rst).

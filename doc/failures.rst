@@ -145,3 +145,19 @@ is now one lvt NMOS of w=60 and one of w=30 with no PMOS, and the input NMOS
 is doubled, whose charge lands on the bottom plate. ``make sampler-track``
 then gave 190.6 ps at slow, and function gave 1.65 mV at tt and
 function_tt 2.21 mV.
+
+14. Follower outputs over budget in the first drawing
+-----------------------------------------------------
+
+The first layout of the amplifier passed DRC and LVS, but its extraction
+carried 42.6 fF on fp and 41.4 fF on fn, and layout/wells.py added another
+24.3 fF of junction for each 51.5 um2 follower pocket, near 67 fF against
+the plan's 35 to 40 fF. The follower straps ran beside fp to a side trunk,
+and each pocket had room for dummy fingers and a tap row. The followers now
+sit in their own pockets beside the stage-2 pair gates, fp and fn share one
+channel track split at the axis, the taps sit under the source strips, and
+the follower dummies are gone, since the two followers are mirror images.
+Each follower output then carried 36.7 fF with its junction. The same pass
+cut the stage-1 and stage-2 pockets from 322 and 256 um2 to 133 and 134 um2
+by giving each row its own pocket, which is still above the plan's 120 and
+110 um2.
