@@ -161,3 +161,19 @@ Each follower output then carried 36.7 fF with its junction. The same pass
 cut the stage-1 and stage-2 pockets from 322 and 256 um2 to 133 and 134 um2
 by giving each row its own pocket, which is still above the plan's 120 and
 110 um2.
+
+15. First samples after release off at slow on the extracted core
+-----------------------------------------------------------------
+
+startup at slow gave 197.9 ns on the extracted core against 147.9 ns on the
+schematic, and ``make crossings`` gave the same at slow_rc_low, 2.1 ns inside
+the 200 ns row. The release just before a rising clk edge held its first two
+samples 14.8 and 2.5 mV off. A rerun of that release with the bias and CMFB
+nodes saved showed the stage-2 loads turning on some 10 ns before vbcm had
+charged the stage-2 tail gate, so the OTA pulled both outputs to 1.19 V
+against the sampler's init switches. Cc left init holding vctl 0.42 V below
+the outputs against a steady 0.15 V above, and the CMFB cleared that error
+by a fifth each cycle, since the tail gate loads vctl beside Cc. Trials on
+the same deck gave 4.1 mV for four times the init switch, 2.5 mV for eight
+times, and 55 mV for a doubled Cr. Each init switch is now four of the
+former.
