@@ -17,16 +17,16 @@ that resistance. The check fails when a density is zero, when it differs
 from sqrt(4kTR) by more than 3%, or when a resistor prints no line.
 
 The deck runs on both of the kit's model libraries under $PDK_ROOT. The
-combined library is the one the sign-off decks include. In it th e
+combined library is the one the sign-off decks include. In it the
 width-specific names (res_high_po_0p35, _1p41, _2p85) wrap the generic
 res_high_po at a fixed width, whose resistors are plain R elements. The
-ngspice library takes them from the kit's per-device model files , where they
+ngspice library takes them from the kit's per-device model files, where they
 are behavioral resistors with a voltage coefficient.
 
 2. Noisy resistors
 ------------------
 
-ngspice gives a behavioral resistor no thermal noise unless enab le_noisy_r
+ngspice gives a behavioral resistor no thermal noise unless enable_noisy_r
 is set before the netlist is read. The target writes it into the run
 folder's .spiceinit, as [spice] init does for every sign-off run. Set with
 pre_set inside the deck's control section, it left every behavioral density
