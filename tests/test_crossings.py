@@ -2,11 +2,11 @@
 # test_crossings.py  Tests of the crossings runner's reading
 # ==============================================================================
 
-import importlib.util
-import sys
 from pathlib import Path
 
 import pytest
+
+from loader import load
 
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -14,12 +14,7 @@ ROOT = Path(__file__).resolve().parents[1]
 
 def script(name):
     """A module of scripts/, loaded by path."""
-    spec = importlib.util.spec_from_file_location(name, ROOT / "scripts" / f"{name}.py")
-    module = importlib.util.module_from_spec(spec)
-    # dataclasses look their module up while the file runs
-    sys.modules[name] = module
-    spec.loader.exec_module(module)
-    return module
+    return load(f"scripts/{name}.py")
 
 
 crossings = script("crossings")

@@ -2,24 +2,18 @@
 # test_layout_parse.py  Tests of the amplifier layout script's netlist reading
 # ==============================================================================
 
-import importlib.util
 import shutil
 from pathlib import Path
 
 import pytest
 
+from loader import load
+
 ROOT   = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "layout" / "amplifier.py"
 
 
-def load():
-    spec = importlib.util.spec_from_file_location("amplifier_layout", SCRIPT)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-amp = load()
+amp = load("layout/amplifier.py", "amplifier_layout")
 
 # ------------------------------------------------------------------------------
 # Small netlists

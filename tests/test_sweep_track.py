@@ -2,26 +2,19 @@
 # test_sweep_track.py  Tests of the device sweep and sampler track figures
 # ==============================================================================
 
-import importlib.util
 import math
-import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
 
+from loader import load
 
-ROOT = Path(__file__).resolve().parents[1]
+
 
 
 def script(name):
     """A module of scripts/, loaded by path."""
-    spec = importlib.util.spec_from_file_location(name, ROOT / "scripts" / f"{name}.py")
-    module = importlib.util.module_from_spec(spec)
-    # dataclasses look their module up while the file runs
-    sys.modules[name] = module
-    spec.loader.exec_module(module)
-    return module
+    return load(f"scripts/{name}.py")
 
 
 sweep = script("sweep_lvt")

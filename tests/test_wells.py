@@ -2,27 +2,17 @@
 # test_wells.py  Tests of the well junction add-back script
 # ==============================================================================
 
-import importlib.util
-import sys
-from pathlib import Path
 
 import pytest
 
 import klayout.db as db
 
-
-ROOT = Path(__file__).resolve().parents[1]
-
-
-def load_wells():
-    spec = importlib.util.spec_from_file_location("wells", ROOT / "layout" / "wells.py")
-    module = importlib.util.module_from_spec(spec)
-    sys.modules["wells"] = module
-    spec.loader.exec_module(module)
-    return module
+from loader import load
 
 
-wells = load_wells()
+
+
+wells = load("layout/wells.py")
 
 
 # ------------------------------------------------------------------------------
