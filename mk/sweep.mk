@@ -1,5 +1,5 @@
 # ==============================================================================
-# sweep.mk  Device sweep and sampler track bench, outside CI
+# sweep.mk  Device sweep, sampler track and offset spread, outside CI
 # ==============================================================================
 # Included by the top Makefile from the project root.
 
@@ -8,7 +8,7 @@ PYTHON ?= python3
 SWEEP_BUILD := build/sweep
 TRACK_BUILD := build/sampler_track
 
-.PHONY: device-sweep sampler-track
+.PHONY: device-sweep sampler-track offset-spread
 
 # ------------------------------------------------------------------------------
 # Body-tied lvt Vgs at tt, slow and fast
@@ -23,3 +23,13 @@ device-sweep:
 
 sampler-track:
 	$(PYTHON) scripts/sampler_track.py --out $(TRACK_BUILD) --jobs 2
+
+# ------------------------------------------------------------------------------
+# Offset before trim over 60 mismatch samples, extracted and schematic
+# ------------------------------------------------------------------------------
+
+OFFSET_BUILD := build/offset_spread
+
+offset-spread: $(LAYOUT_GDS)
+	signoff sim crossings/aloholdr_rc.toml offset --corner tt --samples 60 --out $(OFFSET_BUILD)/extracted
+	signoff sim crossings/aloholdr_rc.toml offset --corner tt --samples 60 --schematic --out $(OFFSET_BUILD)/schematic
