@@ -96,9 +96,9 @@ The two configurations at the sign-off corners are compared below.
 ======  ===========  ===============  ============  ================
 Corner  Hold margin  Hold unity gain  Track margin  Track unity gain
 ======  ===========  ===============  ============  ================
-tt      82.5 deg     97 MHz           74.8 deg      170 MHz
-slow    86.1 deg     106 MHz          81.2 deg      188 MHz
-fast    79.2 deg     87 MHz           66.3 deg      178 MHz
+tt      82.7 deg     95 MHz           74.9 deg      164 MHz
+slow    86.1 deg     103 MHz          81.6 deg      181 MHz
+fast    79.4 deg     85 MHz           66.5 deg      172 MHz
 ======  ===========  ===============  ============  ================
 
 Each figure came from ``signoff sim crossings/aloholdr_rc.toml BENCH
@@ -106,19 +106,19 @@ Each figure came from ``signoff sim crossings/aloholdr_rc.toml BENCH
 section 4, with BENCH cm_loop for hold and cm_loop_track for track. In track the outputs carry
 no sampling capacitor and Cr adds to the sense capacitance, so the unity
 gain is higher and the margin lower than in hold. The track loop keeps at
-least 66.3 degrees (fast) at every corner and crossing.
+least 66.5 degrees (fast) at every corner and crossing.
 
 4. Results
 ----------
 
-The figures below come from one run of ``make crossings`` on commit 3eaa7db,
+The figures below come from one run of ``make crossings`` on commit 722760f,
 with the amplifier extracted from the GDS that layout/amplifier.py draws and
 its well junctions added back (cells/amplifier_wells.spice). bias, sampler,
 clkgen and thctl are schematic with estimated wire loads. The run took
-1031 s of wall time and 43.0 CPU-minutes, three simulations at once, while a
-trim run shared the machine. The tables are copied from
-build/crossings/tables.rst, which the run writes, and each is introduced by
-the exact commands that made it.
+734 s of wall time and 36.8 CPU-minutes, three simulations at once, with
+nothing else running. The tables are copied from build/crossings/tables.rst,
+which the run writes, and each is introduced by the exact commands that
+made it.
 
 4.1 slow_high_supply, ss at 1.89 V and -40 C, res/cap high
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -134,11 +134,11 @@ bench's name.
 Bench          Row                 Figure       Limit        Status  Netlist         Unity gain
 =============  ==================  ===========  ===========  ======  ==============  ==========
 ota_ac         gain                63.8 dB      at least 50  met     extracted core
-loop           stability           63.26 deg    at least 55  met     extracted core  326 MHz
-level_loop     level_stability     65.67 deg    at least 55  met     extracted core  72 MHz
-cm_loop        cm_stability        83.44 deg    at least 55  met     extracted core  110 MHz
-cm_loop_track  cm_track_stability  78.62 deg    at least 55  met     extracted core  190 MHz
-settle         settling            0.001425 mV  at most 2    met     extracted core
+loop           stability           63.63 deg    at least 55  met     extracted core  320 MHz
+level_loop     level_stability     65.66 deg    at least 55  met     extracted core  72 MHz
+cm_loop        cm_stability        83.54 deg    at least 55  met     extracted core  107 MHz
+cm_loop_track  cm_track_stability  78.8 deg     at least 55  met     extracted core  183 MHz
+settle         settling            0.001423 mV  at most 2    met     extracted core
 startup        startup             145.9 ns     at most 200  met     extracted core
 =============  ==================  ===========  ===========  ======  ==============  ==========
 
@@ -152,17 +152,17 @@ crossings/aloholdr_rc.toml BENCH --corner fast --at vdd=1.71 -j 1 --out
 build/crossings/fast_low_supply/BENCH`` (cm_loop_track), with BENCH the
 bench's name.
 
-=============  ==================  ==========  ===========  ======  ==============  ==========
-Bench          Row                 Figure      Limit        Status  Netlist         Unity gain
-=============  ==================  ==========  ===========  ======  ==============  ==========
-ota_ac         gain                57.64 dB    at least 50  met     extracted core
-loop           stability           67.28 deg   at least 55  met     extracted core  271 MHz
-level_loop     level_stability     64.06 deg   at least 55  met     extracted core  75 MHz
-cm_loop        cm_stability        80.73 deg   at least 55  met     extracted core  85 MHz
-cm_loop_track  cm_track_stability  69.02 deg   at least 55  met     extracted core  159 MHz
-settle         settling            0.00189 mV  at most 2    met     extracted core
-startup        startup             145.9 ns    at most 200  met     extracted core
-=============  ==================  ==========  ===========  ======  ==============  ==========
+=============  ==================  ===========  ===========  ======  ==============  ==========
+Bench          Row                 Figure       Limit        Status  Netlist         Unity gain
+=============  ==================  ===========  ===========  ======  ==============  ==========
+ota_ac         gain                57.64 dB     at least 50  met     extracted core
+loop           stability           67.63 deg    at least 55  met     extracted core  266 MHz
+level_loop     level_stability     64.06 deg    at least 55  met     extracted core  75 MHz
+cm_loop        cm_stability        80.87 deg    at least 55  met     extracted core  83 MHz
+cm_loop_track  cm_track_stability  69.07 deg    at least 55  met     extracted core  153 MHz
+settle         settling            0.001833 mV  at most 2    met     extracted core
+startup        startup             145.9 ns     at most 200  met     extracted core
+=============  ==================  ===========  ===========  ======  ==============  ==========
 
 4.3 slow_rc_low, ss at 1.71 V and -40 C, res/cap low
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -175,12 +175,12 @@ build/crossings/slow_rc_low/BENCH``, with BENCH the bench's name.
 Bench          Row                 Figure        Limit        Status  Netlist         Unity gain
 =============  ==================  ============  ===========  ======  ==============  ==========
 ota_ac         gain                58.5 dB       at least 50  met     extracted core
-loop           stability           67.43 deg     at least 55  met     extracted core  214 MHz
-level_loop     level_stability     68.05 deg     at least 55  met     extracted core  66 MHz
-cm_loop        cm_stability        84.46 deg     at least 55  met     extracted core  99 MHz
-cm_loop_track  cm_track_stability  79.36 deg     at least 55  met     extracted core  188 MHz
-settle         settling            0.0004213 mV  at most 2    met     extracted core
-startup        startup             197.9 ns      at most 200  met     extracted core
+loop           stability           67.73 deg     at least 55  met     extracted core  209 MHz
+level_loop     level_stability     68.03 deg     at least 55  met     extracted core  66 MHz
+cm_loop        cm_stability        84.47 deg     at least 55  met     extracted core  96 MHz
+cm_loop_track  cm_track_stability  79.72 deg     at least 55  met     extracted core  180 MHz
+settle         settling            0.0008369 mV  at most 2    met     extracted core
+startup        startup             147.9 ns      at most 200  met     extracted core
 =============  ==================  ============  ===========  ======  ==============  ==========
 
 4.4 fast_rc_high, ff at 1.89 V and 85 C, res/cap high
@@ -194,11 +194,11 @@ build/crossings/fast_rc_high/BENCH``, with BENCH the bench's name.
 Bench          Row                 Figure       Limit        Status  Netlist         Unity gain
 =============  ==================  ===========  ===========  ======  ==============  ==========
 ota_ac         gain                60.84 dB     at least 50  met     extracted core
-loop           stability           62.08 deg    at least 55  met     extracted core  337 MHz
-level_loop     level_stability     64.93 deg    at least 55  met     extracted core  70 MHz
-cm_loop        cm_stability        82.08 deg    at least 55  met     extracted core  95 MHz
-cm_loop_track  cm_track_stability  69.96 deg    at least 55  met     extracted core  172 MHz
-settle         settling            0.001856 mV  at most 2    met     extracted core
+loop           stability           62.46 deg    at least 55  met     extracted core  331 MHz
+level_loop     level_stability     64.91 deg    at least 55  met     extracted core  70 MHz
+cm_loop        cm_stability        82.22 deg    at least 55  met     extracted core  93 MHz
+cm_loop_track  cm_track_stability  70.12 deg    at least 55  met     extracted core  167 MHz
+settle         settling            0.001809 mV  at most 2    met     extracted core
 startup        startup             145.9 ns     at most 200  met     extracted core
 =============  ==================  ===========  ===========  ======  ==============  ==========
 
@@ -212,17 +212,17 @@ crossings/aloholdr_rc.toml BENCH --corner tt --at temp=-40 -j 1 --out
 build/crossings/typical_cold/BENCH`` (cm_loop_track), with BENCH the bench's
 name.
 
-=============  ==================  ===========  ===========  ======  ==============  ==========
-Bench          Row                 Figure       Limit        Status  Netlist         Unity gain
-=============  ==================  ===========  ===========  ======  ==============  ==========
-ota_ac         gain                62.03 dB     at least 50  met     extracted core
-loop           stability           63.44 deg    at least 55  met     extracted core  341 MHz
-level_loop     level_stability     64.3 deg     at least 55  met     extracted core  83 MHz
-cm_loop        cm_stability        82.95 deg    at least 55  met     extracted core  108 MHz
-cm_loop_track  cm_track_stability  78.26 deg    at least 55  met     extracted core  191 MHz
-settle         settling            0.001499 mV  at most 2    met     extracted core
-startup        startup             145.9 ns     at most 200  met     extracted core
-=============  ==================  ===========  ===========  ======  ==============  ==========
+=============  ==================  =========  ===========  ======  ==============  ==========
+Bench          Row                 Figure     Limit        Status  Netlist         Unity gain
+=============  ==================  =========  ===========  ======  ==============  ==========
+ota_ac         gain                62.03 dB   at least 50  met     extracted core
+loop           stability           63.81 deg  at least 55  met     extracted core  334 MHz
+level_loop     level_stability     64.28 deg  at least 55  met     extracted core  83 MHz
+cm_loop        cm_stability        83.06 deg  at least 55  met     extracted core  106 MHz
+cm_loop_track  cm_track_stability  78.48 deg  at least 55  met     extracted core  184 MHz
+settle         settling            0.0015 mV  at most 2    met     extracted core
+startup        startup             145.9 ns   at most 200  met     extracted core
+=============  ==================  =========  ===========  ======  ==============  ==========
 
 4.6 typical_hot, tt at 1.80 V and 85 C, res/cap typical
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -234,17 +234,17 @@ crossings/aloholdr_rc.toml BENCH --corner tt --at temp=85 -j 1 --out
 build/crossings/typical_hot/BENCH`` (cm_loop_track), with BENCH the bench's
 name.
 
-=============  ==================  ===========  ===========  ======  ==============  ==========
-Bench          Row                 Figure       Limit        Status  Netlist         Unity gain
-=============  ==================  ===========  ===========  ======  ==============  ==========
-ota_ac         gain                59.9 dB      at least 50  met     extracted core
-loop           stability           65.72 deg    at least 55  met     extracted core  271 MHz
-level_loop     level_stability     65.61 deg    at least 55  met     extracted core  67 MHz
-cm_loop        cm_stability        82.08 deg    at least 55  met     extracted core  89 MHz
-cm_loop_track  cm_track_stability  71.86 deg    at least 55  met     extracted core  159 MHz
-settle         settling            0.001795 mV  at most 2    met     extracted core
-startup        startup             145.9 ns     at most 200  met     extracted core
-=============  ==================  ===========  ===========  ======  ==============  ==========
+=============  ==================  ==========  ===========  ======  ==============  ==========
+Bench          Row                 Figure      Limit        Status  Netlist         Unity gain
+=============  ==================  ==========  ===========  ======  ==============  ==========
+ota_ac         gain                59.9 dB     at least 50  met     extracted core
+loop           stability           66.08 deg   at least 55  met     extracted core  266 MHz
+level_loop     level_stability     65.6 deg    at least 55  met     extracted core  67 MHz
+cm_loop        cm_stability        82.2 deg    at least 55  met     extracted core  87 MHz
+cm_loop_track  cm_track_stability  71.91 deg   at least 55  met     extracted core  153 MHz
+settle         settling            0.00174 mV  at most 2    met     extracted core
+startup        startup             145.9 ns    at most 200  met     extracted core
+=============  ==================  ==========  ===========  ======  ==============  ==========
 
 4.7 tt, tt at 1.80 V and 27 C, res/cap typical
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -257,10 +257,10 @@ bench's name.
 Bench          Row                 Figure     Limit        Status  Netlist         Unity gain
 =============  ==================  =========  ===========  ======  ==============  ==========
 ota_ac         gain                61.18 dB   at least 50  met     extracted core
-loop           stability           64.5 deg   at least 55  met     extracted core  305 MHz
-level_loop     level_stability     65.08 deg  at least 55  met     extracted core  74 MHz
-cm_loop        cm_stability        82.55 deg  at least 55  met     extracted core  97 MHz
-cm_loop_track  cm_track_stability  74.81 deg  at least 55  met     extracted core  170 MHz
+loop           stability           64.88 deg  at least 55  met     extracted core  299 MHz
+level_loop     level_stability     65.07 deg  at least 55  met     extracted core  74 MHz
+cm_loop        cm_stability        82.67 deg  at least 55  met     extracted core  95 MHz
+cm_loop_track  cm_track_stability  74.89 deg  at least 55  met     extracted core  164 MHz
 =============  ==================  =========  ===========  ======  ==============  ==========
 
 4.8 slow, ss at 1.71 V and -40 C, res/cap high
@@ -274,10 +274,10 @@ bench's name.
 Bench          Row                 Figure     Limit        Status  Netlist         Unity gain
 =============  ==================  =========  ===========  ======  ==============  ==========
 ota_ac         gain                55.97 dB   at least 50  met     extracted core
-loop           stability           69.82 deg  at least 55  met     extracted core  153 MHz
-level_loop     level_stability     73.16 deg  at least 55  met     extracted core  40 MHz
-cm_loop        cm_stability        86.09 deg  at least 55  met     extracted core  106 MHz
-cm_loop_track  cm_track_stability  81.2 deg   at least 55  met     extracted core  188 MHz
+loop           stability           70.1 deg   at least 55  met     extracted core  150 MHz
+level_loop     level_stability     73.15 deg  at least 55  met     extracted core  40 MHz
+cm_loop        cm_stability        86.08 deg  at least 55  met     extracted core  103 MHz
+cm_loop_track  cm_track_stability  81.55 deg  at least 55  met     extracted core  181 MHz
 =============  ==================  =========  ===========  ======  ==============  ==========
 
 4.9 fast, ff at 1.89 V and 85 C, res/cap low
@@ -291,10 +291,10 @@ bench's name.
 Bench          Row                 Figure     Limit        Status  Netlist         Unity gain
 =============  ==================  =========  ===========  ======  ==============  ==========
 ota_ac         gain                60.8 dB    at least 50  met     extracted core
-loop           stability           64.19 deg  at least 55  met     extracted core  347 MHz
-level_loop     level_stability     61.16 deg  at least 55  met     extracted core  87 MHz
-cm_loop        cm_stability        79.22 deg  at least 55  met     extracted core  87 MHz
-cm_loop_track  cm_track_stability  66.33 deg  at least 55  met     extracted core  178 MHz
+loop           stability           64.58 deg  at least 55  met     extracted core  341 MHz
+level_loop     level_stability     61.17 deg  at least 55  met     extracted core  87 MHz
+cm_loop        cm_stability        79.42 deg  at least 55  met     extracted core  85 MHz
+cm_loop_track  cm_track_stability  66.54 deg  at least 55  met     extracted core  172 MHz
 =============  ==================  =========  ===========  ======  ==============  ==========
 
 5. Findings
@@ -311,34 +311,27 @@ Row                 Worst at the  Crossing         Worst at the  Corner  Limit
                     crossings                      corners
 ==================  ============  ===============  ============  ======  ===========
 gain                57.64 dB      fast_low_supply  55.97 dB      slow    at least 50
-stability           62.08 deg     fast_rc_high     64.19 deg     fast    at least 55
-level_stability     64.06 deg     fast_low_supply  61.16 deg     fast    at least 55
-cm_stability        80.73 deg     fast_low_supply  79.22 deg     fast    at least 55
-cm_track_stability  69.02 deg     fast_low_supply  66.33 deg     fast    at least 55
-settling            0.00189 mV    fast_low_supply  not run               at most 2
-startup             197.9 ns      slow_rc_low      not run               at most 200
+stability           62.46 deg     fast_rc_high     64.58 deg     fast    at least 55
+level_stability     64.06 deg     fast_low_supply  61.18 deg     fast    at least 55
+cm_stability        80.87 deg     fast_low_supply  79.42 deg     fast    at least 55
+cm_track_stability  69.07 deg     fast_low_supply  66.54 deg     fast    at least 55
+settling            0.00183 mV    fast_low_supply  not run               at most 2
+startup             147.9 ns      slow_rc_low      not run               at most 200
 ==================  ============  ===============  ============  ======  ===========
 
 The main loop's margin is least at fast_rc_high, 2.1 degrees below the fast
-corner, with its unity gain close to that at fast. The high resistor corner
-moves a non-dominant pole down, most likely that of the stage-1 outputs,
-which res_high_po loads. No separate run has confirmed the node. It keeps
-7.1 degrees over the row.
+corner, with its unity gain close to that at fast (331 against 341 MHz). The
+high resistor corner moves a non-dominant pole down, most likely that of the
+stage-1 outputs, which res_high_po loads. No separate run has confirmed the
+node. It keeps 7.5 degrees over the row.
 
-Start-up at slow_rc_low meets its row by 2.1 ns, two clock periods later
-than at every other crossing for the release just before a rising clk edge
-(197.9 ns against 97.9 ns). A rerun of that release with the core's bias
-and CMFB nodes saved (the run folder's deck with a longer save list) showed
-the cause. While init is still high and the bias starts, the stage-2 loads
-come up before the servo and the stage-2 tail, and the OTA pulls both
-outputs to 1.19 V against the sampler's init switches. Cc then leaves init
-holding vctl 0.42 V below the outputs, where its steady state is vcm - vbcm,
-0.15 V above them. The switched-capacitor CMFB removes that error by about
-a fifth each cycle, because the stage-2 tail gate loads vctl beside Cc, and
-the first held samples carry 15.3 and 2.6 mV of the common-mode error into
-the differential output. The figure moves in whole clock periods, so one
-more period would miss the row. It is recorded here as the case closest to
-its limit, and no design change was made for it.
+An earlier run of the same target on commit 3eaa7db gave 197.9 ns for
+start-up at slow_rc_low, 2.1 ns inside the row and two clock periods later
+than at the other crossings. A rerun of that release with the core's bias
+and CMFB nodes saved placed the cause in the sampler's init switches, which
+let the outputs rise 0.3 V while the bias started (doc/failures.rst, note
+15). With each init switch four times as strong, the run above gives
+147.9 ns there.
 
 6. Running
 ----------

@@ -24,7 +24,7 @@ procedure sets the trim code by a search on the output sign.
      clk_g_b  |   init | trim lines    +---------------+----------------+
            +--v-----+  |                               | bias lines
            | clkgen |  |     +-------------------------v-------------------+
-           +--+-----+  |     |  ota                                         |
+           +--+-----+  |     |  amplifier, drawn: ota, trimres, cmfb        |
       p1 p1e p2 (+ bars)     |  stage 1 --> source followers --> stage 2    |
               |        |     |  (trimres loads)      level servo on vs2     |
   inp --50R-->+--------+---->|                                              |---> outp
@@ -37,43 +37,60 @@ procedure sets the trim code by a search on the output sign.
 ## 1. Results
 
 The figures below come from one `.ci/run` on a clean clone of commit
-54e2755 (2026-12-24), whose `signoff run` gave SIGNOFF OPEN. The whole of
-`.ci/run` took 209 s of wall time on 8 cores. Every figure was simulated on the schematic with estimated
-wire loads. Worst is the worst value over the corners or mismatch samples
+ed7a22a (2026-12-25). Its `signoff run` gave SIGNOFF OPEN for
+signoff/aloholdr.toml and SIGNOFF PASS for signoff/amplifier.toml. The whole
+of `.ci/run` took 995 s of wall time and 112.5 CPU-minutes on 8 cores.
+
+Every transistor figure was simulated with the amplifier (ota, trimres and
+cmfb) extracted from its GDS, capacitance only, with the well junctions that
+the extraction leaves out added back. bias, sampler, clkgen and thctl are
+schematic with estimated wire loads, which is why signoff's own table calls
+these rows "met on the schematic". The Source column says "extracted core"
+for this mix. Worst is the worst value over the corners or mismatch samples
 that the row names, and Corner is where it fell.
 
-| Row | Figure | Limit | Worst | Corner | Status |
-|---|---|---|---|---|---|
-| settling | settle.error_mv | at most 2 mV | 0.0025 mV | fast | met |
-| gain | ota_ac.gain_db | at least 50 dB | 57.3 dB | slow | met |
-| stability | loop.phase_margin_deg | at least 55 deg | 58.7 deg | fast | met |
-| trim_residual | trim.offset_after_mv | at most 1.5 mV | 1.25 mV | tt, sample 9 of 10 | met |
-| trim_range_positive | trim.range_positive_mv | at least 15 mV | 17.74 mV | tt, sample 3 of 10 | met |
-| trim_range_negative | trim.range_negative_mv | at least 15 mV | 17.66 mV | tt, sample 10 of 10 | met |
-| startup | startup.time_ns | at most 200 ns | 147.9 ns | slow | met |
-| power | power.track_mw | at most 7 mW | 2.22 mW | tt | met |
-| powerdown_current | powerdown.current_ua | at most 2 uA | 0.83 uA | fast | met |
-| function_typical | function_tt.error_mv | at most 3.9 mV | 2.18 mV | tt | met |
-| function | function.error_mv | at most 3.9 mV | 2.01 mV | slow | met |
-| cm_stability | cm_loop.phase_margin_deg | at least 55 deg | 77.5 deg | fast | met |
-| level_stability | level_loop.phase_margin_deg | at least 55 deg | 58.2 deg | fast | met |
-| logic_bench | logic.failures | at most 0 | 0 | one run | met |
-| logic_reset | logic.reset_unknowns | at most 0 | 0 | one run | met |
-| model_agreement | model.held_error_mv | at most 2 mV | not built | | pending |
-| logic_setup, logic_hold, logic_route | flow | | not built | | pending |
-| sfdr (stretch) | model.sfdr_db | at least 56 dB | not built | | printed only |
-| noise (stretch) | noise.output_uv | at most 250 uV | 296 uV | fast | missed, printed only |
+| Row | Figure | Limit | Worst | Corner | Source | Status |
+|---|---|---|---|---|---|---|
+| settling | settle.error_mv | at most 2 mV | 0.0021 mV | fast | extracted core | met |
+| gain | ota_ac.gain_db | at least 50 dB | 55.97 dB | slow | extracted core | met |
+| stability | loop.phase_margin_deg | at least 55 deg | 64.58 deg | fast | extracted core | met |
+| trim_residual | trim.offset_after_mv | at most 1.5 mV | 1.24 mV | tt, sample 10 of 10 | extracted core | met |
+| trim_range_positive | trim.range_positive_mv | at least 15 mV | 17.46 mV | tt, sample 10 of 10 | extracted core | met |
+| trim_range_negative | trim.range_negative_mv | at least 15 mV | 17.56 mV | tt, sample 3 of 10 | extracted core | met |
+| startup | startup.time_ns | at most 200 ns | 147.9 ns | slow | extracted core | met |
+| power | power.track_mw | at most 7 mW | 2.40 mW | tt | extracted core | met |
+| powerdown_current | powerdown.current_ua | at most 2 uA | 0.83 uA | fast | extracted core | met |
+| function_typical | function_tt.error_mv | at most 3.9 mV | 2.34 mV | tt | extracted core | met |
+| function | function.error_mv | at most 3.9 mV | 2.18 mV | slow | extracted core | met |
+| cm_stability | cm_loop.phase_margin_deg | at least 55 deg | 79.42 deg | fast | extracted core | met |
+| level_stability | level_loop.phase_margin_deg | at least 55 deg | 61.17 deg | fast | extracted core | met |
+| logic_bench | logic.failures | at most 0 | 0 | one run | RTL in Icarus | met |
+| logic_reset | logic.reset_unknowns | at most 0 | 0 | one run | RTL in Icarus | met |
+| model_agreement | model.held_error_mv | at most 2 mV | not built | | | pending |
+| logic_setup, logic_hold, logic_route | flow | | not built | | | pending |
+| sfdr (stretch) | model.sfdr_db | at least 56 dB | not built | | | printed only |
+| noise (stretch) | noise.output_uv | at most 250 uV | 271.1 uV | slow | extracted core, .noise estimate | missed, printed only |
+
+signoff/amplifier.toml judges the drawn amplifier alone. In the same run
+Magic's full rules and the kit's KLayout deck found no DRC error, LVS
+matched, the area that LVS printed was 15304 um2, and the stability row on
+the extracted core gave 64.88 deg at tt, 70.10 deg at slow and 64.58 deg at
+fast, with unity gains of 299, 150 and 341 MHz.
 
 Checks that this run did not apply: the Liberty checks (the macro has no
-Liberty view), goals (none are set), and the lock check, which compares
-signoff/aloholdr.limits.toml with the locked copy kept beside the project and
-reported N/A in the clone, which has nothing beside it. In the working
-checkout, `signoff run signoff/aloholdr.toml --only lock` passed.
+Liberty view), goals (none are set), the amplifier's LEF check (it is handed
+over with no LEF), and the lock check, which compares the limits files with
+the locked copies kept beside the project and reported N/A in the clone,
+which has nothing beside it. In the working checkout, `signoff run
+signoff/aloholdr.toml --only lock` and `signoff run signoff/amplifier.toml
+--only lock` passed.
 
 The noise figure is a .noise estimate of the hold phase plus sampled kT/C,
-since ngspice has no periodic noise analysis. Both planted faults were
-caught in the same run. The main and level loops hold their 55 degree rows
-at fast with about 3 degrees to spare, less than the plan's 60 degrees.
+since ngspice has no periodic noise analysis. The three planted faults
+(cascode_to_vss on gain, thctl_early_release on the logic bench, and
+crossed_cascode_drains on the amplifier's LVS) were caught in the same run.
+The trim bench is the largest part of the CPU time, because each of its ten
+mismatch samples simulates the whole extracted macro for 720 ns.
 
 ## 2. Commands
 
@@ -87,28 +104,43 @@ The tests and the sign-off, as CI runs them:
 
 Both install the Python packages of requirements.txt and stop with a message
 when a tool is missing. `make check` runs the unit tests, rebuilds the
-control-logic netlist from rtl/thctl.sv, runs `signoff run
-signoff/aloholdr.toml` and prints signoff/pending. The sign-off command
+control-logic netlist from rtl/thctl.sv, draws the amplifier's GDS with
+layout/amplifier.py and its well junctions with layout/wells.py, runs
+`signoff run` on every configuration in signoff/ (aloholdr.toml and
+amplifier.toml) and prints signoff/pending once. The sign-off command
 `signoff` is a tool that the project needs and does not contain. Its last
 line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that everything that failed is listed in signoff/pending, which `make check`
-accepts while the design is open.
+accepts while the design is open. `make check` fails unless every
+configuration ends PASS or OPEN.
 
-Targets outside CI are `make device-sweep` (body-tied lvt Vgs at the three
-corners, doc/device_sweep.rst) and `make sampler-track` (the sampler's track
-time constant, doc/sampler_track.rst).
+Targets outside CI:
+
+| Target | What it does | Record |
+|---|---|---|
+| `make gds` | draws build/gds/amplifier.gds | |
+| `make layout-plot` | plots the layout to doc/amplifier_layout.png | |
+| `make wells` | rebuilds cells/amplifier_wells.spice from the GDS | |
+| `make wells-table` | extracts the amplifier and tabulates the capacitance on its budgeted nodes | doc/datasheet.rst, section 7 |
+| `make crossings` | each block's shortest bench at the supply, temperature and passive crossings | doc/crossings.rst |
+| `make resistor-noise` | each res_high_po model used against 4kT/R in .noise | doc/resistor_noise.rst |
+| `make device-sweep` | body-tied lvt Vgs at the three corners | doc/device_sweep.rst |
+| `make sampler-track` | the sampler's track time constant and switch resistance | doc/sampler_track.rst |
+| `make offset-spread` | offset before trim on 60 mismatch samples, extracted and schematic | doc/datasheet.rst, section 6 |
 
 ## 3. Layout of the project
 
 | Folder | Contents |
 |---|---|
-| cells | one hand-written SPICE subcircuit a leaf block, cells/aloholdr.spice wiring them, cells/thctl.spice generated from rtl/thctl.sv |
+| cells | one hand-written SPICE subcircuit a leaf block, cells/amplifier.spice wrapping the drawn ota, trimres and cmfb, cells/aloholdr.spice wiring them, cells/thctl.spice generated from rtl/thctl.sv, cells/amplifier_wells.spice generated from the GDS by layout/wells.py |
+| layout | the amplifier's layout script, its plot and the well junction script, for klayout.db |
 | rtl | control logic in SystemVerilog |
 | benches | ngspice decks, one for each sign-off bench |
 | aloholdr | measurement posts, tester procedure and trim bench in Python |
-| scripts | logic synthesis and netlisting, logic bench, sweeps, typical run |
-| signoff | sign-off configuration, the locked limits and the pending list |
+| scripts | logic synthesis and netlisting, logic bench, sweeps, crossings, typical run |
+| signoff | sign-off configurations of the macro and the drawn amplifier, the locked limits and the pending list |
+| crossings | the configuration of the passive crossings, outside CI |
 | tests | unit tests, test cases and planted faults |
-| doc | datasheet, design review, failure notes, sweep records |
+| doc | datasheet, design review, failure notes, sweep, crossing and noise records, layout plot |
 
 The datasheet is doc/datasheet.rst.
