@@ -36,7 +36,7 @@ at zero on ngspice-45, so the deck does not rely on it.
 ----------
 
 The figures below come from one run of ``make resistor-noise`` (17 s of wall
-time). Resistances are in ohm, densities in nV/rtHz.
+time) on commit cb9de43. Resistances are in ohm, densities in nV/rtHz.
 
 ========  ================  =====  =======  =======  ==========  ======
 Library   Model             l, um  R        Density  sqrt(4kTR)  Ratio

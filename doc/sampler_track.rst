@@ -59,7 +59,7 @@ changes by at most 30% over the input range. The change is taken here as
 ----------
 
 The figures below come from ``make sampler-track`` (20 s of wall time) on
-the sampler netlist as it stands. An earlier form of the cell had each init
+commit ee9fa50. An earlier form of the cell had each init
 NMOS as two 4 um fingers at l=0.15, which selects the kit's nfet_01v8 bin
 for widths of 7 um and up and gives a negative Pclm, a fatal error in the
 binned library. The init NMOS is now one 8 um finger.
