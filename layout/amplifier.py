@@ -598,17 +598,26 @@ def floorplan(dev):
         column.region = left.region
         return [left, column, right]
 
+    def centroid_rows(a, b, count):
+        """Two rows of 2 count units, ABBA over BAAB, or ABAB over BABA for odd count."""
+        if count % 2 == 0:
+            half = count // 2
+            return ([a] * half + [b] * count + [a] * half,
+                    [b] * half + [a] * count + [b] * half)
+        return [a, b] * count, [b, a] * count
+
+    def centroid_line(a, b, count):
+        """One row of count units, ABBA mirrored about its middle."""
+        half = []
+        for k in range(split(count, 2)):
+            half += [a, b] if k % 2 == 0 else [b, a]
+        return half + list(reversed(half))
+
     def pair_rows(name, a, b, rail):
         """ABBA over BAAB in two-finger units, a dummy at each end, top bars swapped."""
         per_row = split(nf[a], 2)
         count = split(per_row, 2)
-        if count % 2 == 0:
-            half = count // 2
-            first = [a] * half + [b] * count + [a] * half
-            second = [b] * half + [a] * count + [b] * half
-        else:
-            first, second = [a, b] * count, [b, a] * count
-        for index, seq in enumerate((first, second)):
+        for index, seq in enumerate(centroid_rows(a, b, count)):
             isl = Island(dummy_ends(units(seq), rail), dev, rail)
             isl.region = rail
             row(f"{name}_{index}", rail, [isl])
@@ -641,12 +650,7 @@ def floorplan(dev):
     # stage 2: pair in its pocket, a follower in its own pocket at each side
     # and its sink on the substrate outside, so that fp and fn stay in the
     # channel above this row
-    count = split(nf["ota.m6a"], 2)
-    a, b = "ota.m6a", "ota.m6b"
-    seq = []
-    for k in range(split(count, 2)):
-        seq += [a, b] if k % 2 == 0 else [b, a]
-    seq = seq + list(reversed(seq))
+    seq = centroid_line("ota.m6a", "ota.m6b", split(nf["ota.m6a"], 2))
     pair2 = Island(dummy_ends(units(seq), "vs2"), dev, "vs2")
     pair2.region = "vs2"
     # followers carry no dummies: two dummy fingers and their pads would
@@ -679,13 +683,7 @@ def floorplan(dev):
         per_row = split(split(nf["ota.m9a"], 2), 2)
         a = stacked("ota.m9a", "ota.m8a")
         b = stacked("ota.m9b", "ota.m8b")
-        if per_row % 2 == 0:
-            half = per_row // 2
-            first = [a] * half + [b] * per_row + [a] * half
-            second = [b] * half + [a] * per_row + [b] * half
-        else:
-            first, second = [a, b] * per_row, [b, a] * per_row
-        for index, seq in enumerate((first, second)):
+        for index, seq in enumerate(centroid_rows(a, b, per_row)):
             fingers = dummy_ends([f for unit in seq for f in unit], "vdd")
             row(f"stage2_p_{index}", "pmos_well", [Island(fingers, dev, "vdd", both_ends=True)],
                 gap=1500 if index == 0 else 0)
@@ -694,12 +692,7 @@ def floorplan(dev):
         # in common centroid
         cas = dummy_ends(inline("ota.m8a", nf["ota.m8a"], "sd"), "vdd")
         row("cascode_p", "pmos_well", sym(cas, "vdd", "vdd"), gap=1500)
-        unit_count = split(nf["ota.m9a"], 2)
-        a, b = "ota.m9a", "ota.m9b"
-        seq = []
-        for k in range(split(unit_count, 2)):
-            seq += [a, b] if k % 2 == 0 else [b, a]
-        seq = seq + list(reversed(seq))
+        seq = centroid_line("ota.m9a", "ota.m9b", split(nf["ota.m9a"], 2))
         row("load_p", "pmos_well", [Island(dummy_ends(units(seq), "vdd"), dev, "vdd")])
 
     # servo tail, CMFB PMOS switches and init switch, same n-well
