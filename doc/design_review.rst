@@ -165,8 +165,8 @@ Each was simulated with the shortest bench that shows it.
 The plan for the drawn amplifier, the model and the logic flow was reviewed
 once more against the first-cut circuit and its results. D1 and D2 were
 confirmed by probe simulations and a probe layout, the others by reading.
-Each finding, its fix and its cover are listed below. The figures come from
-the runs that the README names.
+Each finding, its fix and its cover are listed below. A failing case gives
+the figures of the review itself, and a fix names the run of its own.
 
 .. list-table::
    :header-rows: 1
@@ -210,7 +210,8 @@ the runs that the README names.
      - serious
      - 0.2 mA per follower, stage-2 NMOS cascodes of 0.35 um and a 1.25 pF
        servo capacitor (doc/failures.rst, note 11). The schematic then
-       held at least 63.6 degrees at every corner.
+       held at least 63.6 degrees at every corner in ``signoff sim
+       signoff/aloholdr.toml`` loop and level_loop runs on commit cb9de43.
      - stability and level_stability rows at every corner, on the
        schematic before drawing and on the extracted core.
    * - D4

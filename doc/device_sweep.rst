@@ -111,8 +111,8 @@ tail to w=100 so that it stays saturated at the lower vs2. For phase margin
 the followers were then given 0.2 mA (w=40 nf=8, 5.0 uA/um, the swept
 follower's density and finger width) and the stage-2 NMOS cascodes l=0.35.
 The operating point that the ota_ac bench prints with these sizes
-(``signoff sim signoff/aloholdr.toml ota_ac --corner CORNER``) is listed
-below.
+(``signoff sim signoff/aloholdr.toml ota_ac --corner CORNER`` on commit
+cb9de43, on the schematic before the amplifier was drawn) is listed below.
 
 ======  =====  =====  ===========  ==============  =========  =========
 Corner  vt     vs2    Stage-2      Stage-1         Load drop  Gain

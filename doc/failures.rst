@@ -149,8 +149,9 @@ function_tt 2.21 mV.
 14. Follower outputs over budget in the first drawing
 -----------------------------------------------------
 
-The first layout of the amplifier passed DRC and LVS, but its extraction
-carried 42.6 fF on fp and 41.4 fF on fn, and layout/wells.py added another
+The first layout of the amplifier passed DRC and LVS in ``signoff run
+signoff/amplifier.toml``, but its extraction (read with ``make
+wells-table``) carried 42.6 fF on fp and 41.4 fF on fn, and layout/wells.py added another
 24.3 fF of junction for each 51.5 um2 follower pocket, near 67 fF against
 the plan's 35 to 40 fF. The follower straps ran beside fp to a side trunk,
 and each pocket had room for dummy fingers and a tap row. The followers now
