@@ -120,7 +120,7 @@ reading, repeated at the end, moved by more than 0.05 mV.
 --------------
 
 Every figure below comes from the sign-off run that the README names, the
-whole of ``make check`` on a clean clone of commit ed7a22a. The source
+whole of ``make check`` on a clean clone of commit f713921. The source
 column says what was simulated. On the extracted core, the amplifier (ota,
 trimres and cmfb) is the netlist that signoff extracts from the GDS of
 layout/amplifier.py, capacitance only, with the well junctions of section 7

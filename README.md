@@ -37,9 +37,11 @@ procedure sets the trim code by a search on the output sign.
 ## 1. Results
 
 The figures below come from one `.ci/run` on a clean clone of commit
-ed7a22a (2026-12-25). Its `signoff run` gave SIGNOFF OPEN for
+f713921 (2026-12-25). Its `signoff run` gave SIGNOFF OPEN for
 signoff/aloholdr.toml and SIGNOFF PASS for signoff/amplifier.toml. The whole
-of `.ci/run` took 995 s of wall time and 112.5 CPU-minutes on 8 cores.
+of `.ci/run` took 781 s of wall time and 93.7 CPU-minutes on 8 cores. An
+earlier run on commit ed7a22a gave the same figures in 995 s and 112.5
+CPU-minutes.
 
 Every transistor figure was simulated with the amplifier (ota, trimres and
 cmfb) extracted from its GDS, capacitance only, with the well junctions that
