@@ -2,8 +2,20 @@
 # Makefile  Aloholdr builds, runs and tests
 # ==============================================================================
 
-PYTHON  ?= python3
 SIGNOFF ?= signoff
+
+# ------------------------------------------------------------------------------
+# Python environment
+# ------------------------------------------------------------------------------
+# Packages go into a virtual environment under build/, never into the
+# system Python. PATH puts it first, so that the benches signoff starts
+# with python3 run in it too.
+
+VENV        := $(abspath build/venv)
+VENV_READY  := $(VENV)/ready
+PYTHON      := $(VENV)/bin/python3
+BASE_PYTHON ?= python3
+export PATH := $(VENV)/bin:$(PATH)
 
 .PHONY: all setup typical check tests signoff
 
@@ -14,20 +26,27 @@ include mk/sweep.mk
 include mk/layout.mk
 include mk/resistor_noise.mk
 include mk/crossings.mk
+include mk/plots.mk
+include mk/model.mk
 
 # ------------------------------------------------------------------------------
 # Set-up
 # ------------------------------------------------------------------------------
-# Tools come from the machine, Python packages from requirements.txt
+# Tools come from the machine, Python packages from requirements.txt into
+# the virtual environment
 
-TOOLS := ngspice yosys iverilog vvp $(SIGNOFF)
+TOOLS := ngspice yosys iverilog vvp verilator openroad klayout make $(SIGNOFF)
 
-setup:
+$(VENV_READY): requirements.txt
+	$(BASE_PYTHON) -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check -r requirements.txt
+	touch $@
+
+setup: $(VENV_READY)
 	@for tool in $(TOOLS); do \
 	  command -v $$tool > /dev/null || { echo "setup: $$tool not found on PATH"; exit 1; }; \
 	done
 	@test -n "$(PDK_ROOT)" || { echo "setup: PDK_ROOT is not set"; exit 1; }
-	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check -r requirements.txt
 
 # ------------------------------------------------------------------------------
 # Main run

@@ -40,6 +40,9 @@ let ti = -forward/(1 + forward)
 let t = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
 let t_db = db(t)
 let t_phase = 180/pi*cph(t)
+set wr_singlescale
+set wr_vecnames
+wrdata loop.txt t_db t_phase
 if $?cm_off
   echo "loop: output common mode is more than 50 mV off vcm, figures withheld"
 else
