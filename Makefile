@@ -29,6 +29,10 @@ include mk/crossings.mk
 include mk/plots.mk
 include mk/model.mk
 
+# Every rule that runs $(PYTHON) waits for the environment
+$(THCTL_ROUTED) $(THCTL_BUILD)/thctl.spice $(MODEL_EXECUTABLE) flow logic logic-gates \
+logic-routed device-sweep sampler-track offset-spread resistor-noise: | $(VENV_READY)
+
 # ------------------------------------------------------------------------------
 # Set-up
 # ------------------------------------------------------------------------------
