@@ -22,8 +22,11 @@ setting the first-stage tail current. A switched-capacitor CMFB sets the
 output common mode. The control block thctl sequences power-down and
 decodes the 5-bit trim code into binary shunt branches across the
 first-stage loads. The OTA, its trim loads and the CMFB are drawn as one
-cell, the amplifier. The sampler, the clock generator, the bias and thctl
-stay schematic.
+cell, the amplifier. The sampler, the clock generator and the bias stay
+schematic, and thctl is placed and routed in sky130_fd_sc_hd cells by the
+kit's stock OpenROAD flow. A real-number SystemVerilog model of the macro,
+characterised from transistor simulations at each corner, gives the
+records too long for transistor runs.
 
 2. Ports
 --------
@@ -60,19 +63,32 @@ summing-node switches open first (p1e), which sets the sampling instant,
 then the input switches and the output short (p1), and the flip-around
 switches close (p2). The OTA then drives each bottom plate to its output,
 so the differential output equals the sampled input. At the rising edge p2
-opens before p1e and p1 close.
+opens before p1e and p1 close. The phases are drawn below.
+
+::
+
+                 track                  hold                      track
+    clk     ------------+                                  +---------------
+                        +----------------------------------+
+    p1e     -------------+                                  +--------------
+                         +----------------------------------+
+    p1      --------------+                                  +-------------
+                          +----------------------------------+
+    p2                      +-----------------------------+
+            ----------------+                             +----------------
+                        ^ hold edge            ^ output read, 22 ns later
 
 The phase timing at typical is listed below, as the function_tt bench
 prints it (p1e_delay_ns, p1_delay_ns, p2_delay_ns) in the sign-off run that
-the README names. Times count from the 50% point of the falling clk edge at
-the pin.
+section 6 names. Times count from the 50% point of the falling clk edge at
+the pin, through the routed thctl of section 7.
 
 =========================  ========
 Event                      Time
 =========================  ========
-p1e falls through 50%      0.39 ns
-p1 falls through 50%       0.85 ns
-p2 rises through 50%       1.39 ns
+p1e falls through 50%      0.27 ns
+p1 falls through 50%       0.72 ns
+p2 rises through 50%       1.27 ns
 =========================  ========
 
 The output is settled 22 ns after the hold edge, at the next stage's
@@ -88,22 +104,29 @@ outputs to vcm and the CMFB control node to vbcm. thctl clocks its two
 release flops with clk OR pd, so no flop toggles in power-down and the
 release makes no clock edge. init falls at the second rising clk edge after
 pd falls, 50 to 100 ns after release, and the clock is enabled at that edge.
-In the sign-off run the first held sample after release was within 2 mV of
-steady state at most 147.9 ns after pd fell, at slow, against the 200 ns row.
 While init is high, the sampler's init switches hold both outputs near vcm
 as the bias starts, so that Cc leaves init with close to its steady charge.
+The first held sample after release is within 2 mV of steady state at most
+147.9 ns after pd falls (section 6).
 
-5. Offset trim
---------------
+5. Offset trim and tester procedure
+-----------------------------------
 
 The trim code k runs from -15 to +15. A positive code switches binary shunt
 branches across the p-side first-stage load, a negative code across the
 n-side load, and +0 and -0 leave every branch off. Each branch is a pfet_01v8
 switch at the supply end and a chain of 8, 4, 2 or 1 equal res_high_po unit
-strips of about 19 kohm, so the weights are binary by construction. In the
-sign-off run's trim bench the full code of 15 steps moved the output by
-17.46 to 18.64 mV, about 1.2 mV a step at typical, and the largest step
-was at most 1.12 times the mean step.
+strips of about 19 kohm, so the weights are binary by construction. The
+transfer of four mismatch samples at typical is plotted below. In the
+sign-off run the full code of 15 steps moved the output by 17.58 to
+18.90 mV at typical, and the largest step was at most 1.12 times
+the mean step. The step shrinks with the first stage's gain, to
+0.83 mV a code at slow in the model bench of section 9, so the range
+there is about 12.5 mV. The trim rows are set at typical only, where
+the tester trims.
+
+.. image:: trim_transfer.png
+   :width: 480
 
 The tester procedure (aloholdr/tester.py) runs in the unity-gain hold
 configuration with both inputs at vcm. It reads the sign of the output
@@ -116,45 +139,58 @@ during the search. The ngspice form of the search (aloholdr/trim.py) reads
 one code per clock cycle of one transient and fails a sample whose first
 reading, repeated at the end, moved by more than 0.05 mV.
 
-6. Performance
---------------
+6. Electrical characteristics
+-----------------------------
 
-Every figure below comes from the sign-off run that the README names, the
-whole of ``make check`` on a clean clone of commit f713921. The source
-column says what was simulated. On the extracted core, the amplifier (ota,
-trimres and cmfb) is the netlist that signoff extracts from the GDS of
-layout/amplifier.py, capacitance only, with the well junctions of section 7
-added back. bias, sampler, clkgen and thctl are schematic with estimated
-wire loads in every run. No figure comes from the model yet.
+Every figure below comes from one sign-off run, the whole of ``make check``
+in ``.ci/run`` on a clean clone of commit c2193b5, unless the row says
+otherwise. The source column says what was simulated. On the extracted
+core, the amplifier (ota, trimres and cmfb) is the netlist that signoff
+extracts from the GDS of layout/amplifier.py, capacitance only, with the
+well junctions of section 8 added back. bias, sampler and clkgen are
+schematic with estimated wire loads, and thctl is the routed netlist of
+section 7 in every transistor run. Model figures come from the real-number
+model of section 9 with the parameters that its bench took at the same
+corner. Worst is the worst over the corners or mismatch samples that the
+row names.
 
-======================  ================  ===========  ======  =================
-Figure                  Limit             Worst        Corner  Source
-======================  ================  ===========  ======  =================
-Settling error, 22 ns   at most 2 mV      0.0021 mV    fast    extracted core
-Open-loop gain          at least 50 dB    55.97 dB     slow    extracted core
-Loop phase margin       at least 55 deg   64.58 deg    fast    extracted core
-CM loop phase margin    at least 55 deg   79.42 deg    fast    extracted core
-Level loop margin       at least 55 deg   61.17 deg    fast    extracted core
-Offset after trim       at most 1.5 mV    1.24 mV      tt      extracted core
-Trim range, positive    at least 15 mV    17.46 mV     tt      extracted core
-Trim range, negative    at least 15 mV    17.56 mV     tt      extracted core
-Start-up                at most 200 ns    147.9 ns     slow    extracted core
-Power, tracking         at most 7 mW      2.40 mW      tt      extracted core
-Power-down current      at most 2 uA      0.83 uA      fast    extracted core
-Near-Nyquist sine       at most 3.9 mV    2.34 mV      tt      extracted core
-DC levels               at most 3.9 mV    2.18 mV      slow    extracted core
-Output noise            at most 250 uV    271.1 uV     slow    extracted, est.
-======================  ================  ===========  ======  =================
+========================  ================  ==========  ========  ======================
+Figure                    Limit             Worst       Corner    Source
+========================  ================  ==========  ========  ======================
+Settling error, 22 ns     at most 2 mV      0.0022 mV   fast      extracted core
+Open-loop gain            at least 50 dB    55.97 dB    slow      extracted core
+Loop phase margin         at least 55 deg   64.58 deg   fast      extracted core
+CM loop phase margin      at least 55 deg   79.42 deg   fast      extracted core
+Level loop margin         at least 55 deg   61.17 deg   fast      extracted core
+Offset after trim         at most 1.5 mV    1.07 mV     tt        extracted core
+Trim range, positive      at least 15 mV    17.59 mV    tt        extracted core
+Trim range, negative      at least 15 mV    17.58 mV    tt        extracted core
+Start-up                  at most 200 ns    147.9 ns    slow      extracted core
+Power, tracking           at most 7 mW      2.41 mW     tt        extracted core
+Power-down current        at most 2 uA      0.83 uA     fast      extracted core
+Near-Nyquist sine         at most 3.9 mV    2.18 mV     tt        extracted core
+DC levels                 at most 3.9 mV    1.87 mV     slow      extracted core
+Model agreement, 22 ns    at most 2 mV      0.34 mV     slow      model, extracted core
+SFDR near Nyquist         at least 56 dB    61.06 dB    slow      model
+Output noise              at most 250 uV    271.1 uV    slow      extracted, .noise est.
+Logic bench failures      0                 0           none      RTL in Icarus
+Unknowns after reset      0                 0           none      RTL in Icarus
+Setup slack, 5% derate    at least 0 ns     21.92 ns    slow lib  routed logic, OpenSTA
+Hold slack, 5% derate     at least 0 ns     0.046 ns    fast lib  routed logic, OpenSTA
+Routing and DRC           0 violations      0           none      routed logic
+========================  ================  ==========  ========  ======================
 
 The trim figures are the worst of 10 fixed-seed mismatch samples, whose
-offset before trim spread from -12.42 to 5.79 mV. ``make offset-spread``
+offset before trim spread from -5.32 to 4.33 mV. ``make offset-spread``
 reads the offset before trim at the operating point of 60 samples at
 typical. On commit d66f455 it gave a sigma of 4.02 mV on the extracted core
 and 3.96 mV on the schematic, so 3 sigma is 12 mV, the plan's budget, and
 the extraction does not widen it. The near-Nyquist run fitted an aperture
-delay of 0.18 ns. Output noise is a stretch row and is missed. It is a
-.noise estimate of the hold phase plus the sampled kT/C, because ngspice
-has no periodic noise analysis.
+delay of 0.084 ns. SFDR and output noise are stretch rows. Output noise
+is missed, and is a .noise estimate of the hold phase plus the sampled kT/C,
+because ngspice has no periodic noise analysis. The model agreement row
+compares the model with a whole-circuit transient at each corner, and the
+SFDR row runs the model alone (section 9).
 
 The drawn amplifier has its own configuration, signoff/amplifier.toml, in
 which the stability row is judged on the extracted core at every corner with
@@ -169,7 +205,58 @@ slow    70.10 deg      150 MHz
 fast    64.58 deg      341 MHz
 ======  =============  ==========
 
-7. Layout
+The plots below are made by ``make plots`` from the run folders of the
+same sign-off run, with scripts/plot_curves.py: settle and loop at fast,
+the corner of their worst figures, and the trim reads of all ten samples
+at typical. The lower panel of the step plot is the output less its value
+at the end of each stretched hold, with the 2 mV band shaded and the 22 ns
+read marked.
+
+.. image:: held_step.png
+   :width: 480
+
+.. image:: loop_gain.png
+   :width: 480
+
+7. Control logic
+----------------
+
+thctl is synthesised from rtl/thctl.sv by scripts/synth_thctl.tcl into
+cells/thctl_gates.v, in which the gate on clk_g_b is sized to nor2_8 for
+its 120 fF load into clkgen. scripts/flow_thctl.py takes that netlist,
+with no second synthesis, through the kit's stock OpenROAD flow on
+sky130hd with CORNERS = slow fast (ss_n40C_1v60 and ff_n40C_1v95), times
+the routed design with OpenSTA one Liberty corner at a time with a 5%
+derate, and counts the detailed router's violations, antenna nets, the
+items of the platform's KLayout DRC deck (its back-end rules, the only ones
+the deck runs) and the Liberty's max slew, capacitance and fanout
+violators. constraints/thctl.sdc sets clk at 20 MHz, the input delays of pd
+and trim, the loads of section 2's outputs and the derate. Its one
+exception cuts the paths from pd, which is asynchronous and reaches the
+flops only through the release synchroniser. Every cell of the gate netlist
+but the two flops is dont_touch, and the clock tree is built on the
+synchroniser clock alone, so nothing is added between clk and clk_g_b. The
+routed netlist, less its tap and fill cells, is written back as
+cells/thctl.spice and is the thctl that every transistor bench simulates.
+Sign-off rebuilds both netlists and compares them with the committed ones.
+
+The per-corner figures below come from the flow run that built the routed
+netlist in the same CI job. The flow bench ran the flow again and printed
+the same worst figures.
+
+=====================================  ===============  ===============
+Figure                                 slow Liberty     fast Liberty
+=====================================  ===============  ===============
+Setup slack, 5% derate                 21.92 ns         24.10 ns
+Hold slack, 5% derate                  0.157 ns         0.046 ns
+clk to clk_g_b, fastest to slowest     0.18 to 0.95 ns  0.08 to 0.34 ns
+=====================================  ===============  ===============
+
+The routed design holds the gate netlist's 19 cells, three clkbuf_2 of the
+tree on the synchroniser clock, and tap and fill cells with no signal pin.
+The wires of the routed design are not in the transistor netlist.
+
+8. Layout
 ---------
 
 The amplifier is drawn by layout/amplifier.py (``make gds``), which reads
@@ -183,7 +270,7 @@ cascodes are interdigitated with dummies, the trim resistors are
 interleaved unit strips with dummy strips at both ends, and the MIM
 capacitors sit in one field symmetric about the axis.
 Magic's full rules and the kit's KLayout deck find no error, and LVS
-matches, in the run that the README names. The area that LVS reports is
+matches, in the sign-off run of section 6. The area that LVS reports is
 15304 um2.
 
 .. image:: amplifier_layout.png
@@ -199,9 +286,9 @@ the difference as capacitors to vdd in cells/amplifier_wells.spice, which
 aloholdr_core places outside the drawn cell. Sign-off rebuilds that file
 from the GDS and compares it with the committed one. The capacitance on the
 budgeted nodes is listed below, from ``make wells-table`` on commit
-3eaa7db, whose layout script and amplifier netlists are those of the
-sign-off run. The schematic
-column is the estimate that the schematic carried before the drawing, wells
+3eaa7db. Its amplifier netlists are those of the sign-off run, and its
+layout script draws a GDS whose XOR with the sign-off run's, layer by
+layer in klayout.db, is empty. The schematic column is the estimate that the schematic carried before the drawing, wells
 and wiring together. Device junctions and gates are in the device models
 and are not listed.
 
@@ -221,8 +308,129 @@ The stage-1 and stage-2 pockets are 133 and 134 um2 against the plan's 120
 and 110 um2. Their nodes are common-mode nodes of the differential loop, and
 the level loop keeps its row with the added junctions.
 
-8. Simulation notes
--------------------
+9. Model
+--------
+
+model/aloholdr.sv is a real-number SystemVerilog model of the macro with
+the macro's pins, run in Verilator. Its parameters are read at time zero
+from a file that the model bench writes. It follows the release
+synchroniser of section 4, holds the outputs at vcm while init is high, and
+then runs the phases of section 3. In track each bottom plate follows its
+input with the time constant ::
+
+    tau(v) = (R_source + R_TG(v) + R_p1e)(C_s + C_p)
+
+where R_TG is interpolated from a table against the input voltage, and
+the output is reset toward zero differential. The sampling instant is the
+hold edge plus the aperture, where ::
+
+    v_held = g_s (v_plate,p - v_plate,n)
+
+with g_s the sampling gain. In hold the differential output y moves toward ::
+
+    target = v_held A0 beta/(1 + A0 beta) + V_os + V_trim k + a2 v_held^2 + a3 v_held^3
+
+through an integrator of gain w_u, limited to the slew rate, and one
+non-dominant pole w_2. With w_c the loop's unity-gain frequency and PM its
+phase margin, w_2 = w_c tan(PM) and w_u = w_c sqrt(1 + (w_c/w_2)^2), so the
+model's loop crosses unity at w_c with margin PM. The outputs are
+vcm +/- y/2.
+
+The model bench (aloholdr/model_bench.py, the command bench model) takes
+each parameter at its own corner from block simulations of the signed-off
+netlist, the extracted core with the routed thctl. The table lists where
+each comes from.
+
+==================  ===========================================================
+Parameter           Simulation
+==================  ===========================================================
+w_c, PM             loop gain of the hold configuration, as the loop bench
+A0, a2, a3, V_os    DC transfer of the OTA in hold over the full scale, a cubic
+                    fit of its input against its output, then the flip-around
+                    relation vout = v_held - vid(vout)/beta
+beta                summing-node swing over output swing at 1 MHz
+slew rate           50 to 80% slope of a full-scale step in hold with its load
+R_TG, R_p1e         DC sweep of each side from 0.55 to 1.25 V with 10 uA drawn
+                    from the bottom plate and from the summing node
+C_s, C_p            C_s the sampling capacitor's own value, C_p the track
+                    step's time constant over the series resistance, less C_s
+V_trim              DC in hold at codes +15 and -15
+g_s                 held charge at six input levels, from a short transient of
+                    thctl, clkgen and the core, fitted as a cubic
+aperture            the whole-circuit run below, clk pin to p1e
+==================  ===========================================================
+
+The even and odd parts of the held charge fit go into V_os, a2 and a3 with
+the amplifier's own. The bench then runs the model and one whole-circuit
+transient on the same two full-scale steps (up to +0.5 V, then down to
+-0.5 V differential) and prints the worst difference of the held outputs
+22 ns after the hold edges as model.held_error_mv. Last it runs the model
+alone on a 1024-sample coherent sine at 9.98 MHz (bin 511) of 0.5 V
+differential amplitude and prints model.sfdr_db. The figures it took in the
+sign-off run of section 6 are below.
+
+==================  ================  ================  ================
+Figure              tt                slow              fast
+==================  ================  ================  ================
+Gain A0             61.21 dB          55.99 dB          60.85 dB
+Unity gain          299.2 MHz         150.2 MHz         340.7 MHz
+Phase margin        64.88 deg         70.10 deg         64.58 deg
+beta                0.871             0.884             0.856
+Slew rate           0.182 V/ns        0.073 V/ns        0.222 V/ns
+Offset V_os         0.169 mV          -0.339 mV         0.247 mV
+Trim step           1.236 mV          0.831 mV          1.724 mV
+a2                  -7.3e-5 /V        -2.9e-4 /V        -5.5e-5 /V
+a3                  -1.16e-3 /V2      8.8e-4 /V2        -1.42e-3 /V2
+Sampling gain       0.99840           0.99913           0.99859
+Aperture            0.269 ns          0.356 ns          0.229 ns
+R_TG                7.5 to 33.2 ohm   8.3 to 121.1 ohm  6.7 to 15.3 ohm
+R_p1e               24.3 ohm          48.9 ohm          18.3 ohm
+C_s                 1.013 pF          1.140 pF          0.894 pF
+C_p                 0.320 pF          0.224 pF          0.372 pF
+Track tau           116.0 ps          172.3 ps          97.8 ps
+Held error          0.039 mV          0.343 mV          0.042 mV
+SFDR                74.76 dB          61.06 dB          80.30 dB
+==================  ================  ================  ================
+
+The agreement holds because the terms that set the held value at 22 ns,
+A0 beta, the sampling gain and the offset, come from the same corner. The
+sampling gain is 0.09 to 0.16% below 1, because the summing-node switches'
+channel charge splits through the input switch as p1e opens
+(doc/failures.rst, note 21). The residual is largest at slow.
+
+SFDR near Nyquist is set by the input switch's resistance against the
+input voltage. scripts/sfdr_terms.py reruns the model's sine with each term
+removed. On the model_params.txt that the model bench wrote at slow in the
+sign-off run of section 6, it gave the figures below.
+
+=========================  =========
+Case                       SFDR
+=========================  =========
+As characterised           61.06 dB
+R_TG held at its mean      82.80 dB
+Static polynomial removed  61.08 dB
+Both                       208.68 dB
+=========================  =========
+
+The resistance spread of the input switch is listed in signoff/pending
+against the plan's 30%, and a constant-overdrive switch would remove it.
+
+The circuit fault pmos_gates_swapped (tests/faults/pmos_gates_swapped.patch)
+swaps the stage-2 PMOS cascode and load gates at the amplifier's instance
+in cells/aloholdr.spice, outside the drawn cell, so it acts on the extracted
+core. It fails the gain row at slow in the sign-off run. One ``signoff sim
+signoff/aloholdr.toml model --corner tt`` of the tree of commit
+c2193b5 with and one without the patch gave the model's gain below.
+
+===============  ============  ================
+Run              gain_db       held_error_mv
+===============  ============  ================
+without patch    61.21         0.039
+with patch       53.01         0.040
+===============  ============  ================
+
+10. Simulation notes
+--------------------
 
 The kit's standard-cell netlists carry no junction areas, so the drains and
 sources of thctl simulate with no junction capacitance. thctl drives only
@@ -241,10 +449,12 @@ resistor-noise`` holds each model used, in both libraries, to 4kT/R
 Every finger of the drawn amplifier is its own device in the extraction,
 with its own mismatch draw.
 
-9. Open items
--------------
+11. Open items
+--------------
 
-The real-number model with its bench and circuit fault, and the logic flow,
-are not built yet. The input switch's resistance spread over the input range
-misses the plan's 30%. signoff/pending lists every open item with its
-reason.
+signoff/pending lists the one open item, the input switch's resistance
+spread over the input range, which misses the plan's 30% (section 9 and
+doc/sampler_track.rst). Output noise, a stretch row, is missed at 271.1 uV
+against 250 uV. The trim range at slow is about 12.5 mV, which no row
+judges. The routed wires of thctl and the junctions of its cells are not in
+the transistor netlist.

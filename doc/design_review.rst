@@ -220,14 +220,20 @@ the figures of the review itself, and a fix names the run of its own.
      - serious
      - The stage-2 PMOS cascode and load gates (vcp2, vbp2) are amplifier
        ports, tied to vcp and vbp at the instance in cells/aloholdr.spice.
-     - not built yet: the fault that swaps them needs the model bench, and
-       both stand in signoff/pending.
+     - the pmos_gates_swapped fault on the gain row, and the gain that the
+       model bench prints with and without it (datasheet, section 9).
    * - D5
      - A stock flow that synthesises thctl again loses the nor2_4 on
        clk_g_b and adds over 1 ns of aperture delay.
      - serious
-     - The flow is to start from the committed gate netlist.
-     - not built yet: the flow stands in signoff/pending.
+     - The flow starts from the committed gate netlist
+       (cells/thctl_gates.v), every cell but the flops is dont_touch, the
+       clock tree is built on clk_s alone, and the routed netlist is
+       written back as cells/thctl.spice. The routed timing then found the
+       nor2_4 over its Liberty limits at slow, and the gate became nor2_8
+       (doc/failures.rst, note 20).
+     - the flow bench and its three logic rows, and function_tt's aperture
+       on the routed netlist (datasheet, sections 3 and 7).
    * - D6
      - Extraction multiplies CI's cost, and fingers merged with m= would
        share one mismatch draw.
@@ -248,7 +254,8 @@ the figures of the review itself, and a fix names the run of its own.
      - The model's track equation left out R_p1e and the plate's parasitic.
      - minor
      - The plan's model equation includes both.
-     - not built yet: the model stands in signoff/pending.
+     - the model bench takes R_p1e and C_p at its corner, and the
+       model_agreement row at every corner.
    * - D9
      - The CMFB loop was measured in hold only.
      - minor

@@ -221,3 +221,17 @@ of slew against its 1.496 ns limit and 0.121 pF of load against its 0.110 pF
 limit. Its slower edge took 1.47 ns from clk. The gate is now nor2_8, which clears both
 limits, and the flow counts every max slew, capacitance and fanout violator
 of either Liberty as a violation.
+
+21. Model held values short of the transistors
+----------------------------------------------
+
+The first model bench, with no sampling gain, missed the transistors by
+1.22 mV at tt, 1.33 mV at slow and 1.03 mV at fast in ``signoff sim
+signoff/aloholdr.toml model`` runs on the extracted core with the nor2_4
+thctl. Both steps held about 0.2% short, with an offset near 0.15 mV at
+tt. The summing-node switches' channel charge splits through the input
+switch as p1e opens, so the charge that Cs keeps is not exactly Cs times
+the plate difference. The bench now measures the held charge at six levels
+in a short transient of thctl, clkgen and the core, and the model scales
+the plate difference by its linear part (sample_gain), while the offset
+and the even and odd parts join the static polynomial.

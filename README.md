@@ -36,48 +36,50 @@ procedure sets the trim code by a search on the output sign.
 
 ## 1. Results
 
-The figures below come from one `.ci/run` on a clean clone of commit
-f713921 (2026-12-25). Its `signoff run` gave SIGNOFF OPEN for
-signoff/aloholdr.toml and SIGNOFF PASS for signoff/amplifier.toml. The whole
-of `.ci/run` took 781 s of wall time and 93.7 CPU-minutes on 8 cores. An
-earlier run on commit ed7a22a gave the same figures in 995 s and 112.5
-CPU-minutes.
+The figures below follow section 6 of the datasheet and come from one
+`.ci/run` on a clean clone of commit c2193b5 (2026-12-25). Its `signoff
+run` gave SIGNOFF PASS for signoff/aloholdr.toml and SIGNOFF PASS for
+signoff/amplifier.toml. The whole of `.ci/run` took 1124 s of wall time
+and 126.8 CPU-minutes on 8 cores.
 
 Every transistor figure was simulated with the amplifier (ota, trimres and
 cmfb) extracted from its GDS, capacitance only, with the well junctions that
-the extraction leaves out added back. bias, sampler, clkgen and thctl are
-schematic with estimated wire loads, which is why signoff's own table calls
-these rows "met on the schematic". The Source column says "extracted core"
-for this mix. Worst is the worst value over the corners or mismatch samples
-that the row names, and Corner is where it fell.
+the extraction leaves out added back, and with thctl as the routed netlist
+of the OpenROAD flow. bias, sampler and clkgen are schematic with estimated
+wire loads, which is why signoff's own table calls these rows "met on the
+schematic". The Source column says "extracted core" for this mix. Worst is
+the worst value over the corners or mismatch samples that the row names,
+and Corner is where it fell.
 
 | Row | Figure | Limit | Worst | Corner | Source | Status |
 |---|---|---|---|---|---|---|
-| settling | settle.error_mv | at most 2 mV | 0.0021 mV | fast | extracted core | met |
+| settling | settle.error_mv | at most 2 mV | 0.0022 mV | fast | extracted core | met |
 | gain | ota_ac.gain_db | at least 50 dB | 55.97 dB | slow | extracted core | met |
 | stability | loop.phase_margin_deg | at least 55 deg | 64.58 deg | fast | extracted core | met |
-| trim_residual | trim.offset_after_mv | at most 1.5 mV | 1.24 mV | tt, sample 10 of 10 | extracted core | met |
-| trim_range_positive | trim.range_positive_mv | at least 15 mV | 17.46 mV | tt, sample 10 of 10 | extracted core | met |
-| trim_range_negative | trim.range_negative_mv | at least 15 mV | 17.56 mV | tt, sample 3 of 10 | extracted core | met |
-| startup | startup.time_ns | at most 200 ns | 147.9 ns | slow | extracted core | met |
-| power | power.track_mw | at most 7 mW | 2.40 mW | tt | extracted core | met |
-| powerdown_current | powerdown.current_ua | at most 2 uA | 0.83 uA | fast | extracted core | met |
-| function_typical | function_tt.error_mv | at most 3.9 mV | 2.34 mV | tt | extracted core | met |
-| function | function.error_mv | at most 3.9 mV | 2.18 mV | slow | extracted core | met |
 | cm_stability | cm_loop.phase_margin_deg | at least 55 deg | 79.42 deg | fast | extracted core | met |
 | level_stability | level_loop.phase_margin_deg | at least 55 deg | 61.17 deg | fast | extracted core | met |
+| trim_residual | trim.offset_after_mv | at most 1.5 mV | 1.07 mV | tt, sample 4 of 10 | extracted core | met |
+| trim_range_positive | trim.range_positive_mv | at least 15 mV | 17.59 mV | tt, sample 7 of 10 | extracted core | met |
+| trim_range_negative | trim.range_negative_mv | at least 15 mV | 17.58 mV | tt, sample 7 of 10 | extracted core | met |
+| startup | startup.time_ns | at most 200 ns | 147.9 ns | slow | extracted core | met |
+| power | power.track_mw | at most 7 mW | 2.41 mW | tt | extracted core | met |
+| powerdown_current | powerdown.current_ua | at most 2 uA | 0.83 uA | fast | extracted core | met |
+| function_typical | function_tt.error_mv | at most 3.9 mV | 2.18 mV | tt | extracted core | met |
+| function | function.error_mv | at most 3.9 mV | 1.87 mV | slow | extracted core | met |
+| model_agreement | model.held_error_mv | at most 2 mV | 0.34 mV | slow | model against extracted core | met |
+| sfdr (stretch) | model.sfdr_db | at least 56 dB | 61.06 dB | slow | model | met, printed only |
+| noise (stretch) | noise.output_uv | at most 250 uV | 271.1 uV | slow | extracted core, .noise estimate | missed, printed only |
 | logic_bench | logic.failures | at most 0 | 0 | one run | RTL in Icarus | met |
 | logic_reset | logic.reset_unknowns | at most 0 | 0 | one run | RTL in Icarus | met |
-| model_agreement | model.held_error_mv | at most 2 mV | not built | | | pending |
-| logic_setup, logic_hold, logic_route | flow | | not built | | | pending |
-| sfdr (stretch) | model.sfdr_db | at least 56 dB | not built | | | printed only |
-| noise (stretch) | noise.output_uv | at most 250 uV | 271.1 uV | slow | extracted core, .noise estimate | missed, printed only |
+| logic_setup | flow.setup_slack_ns | at least 0 ns | 21.92 ns | slow Liberty | routed logic, OpenSTA | met |
+| logic_hold | flow.hold_slack_ns | at least 0 ns | 0.046 ns | fast Liberty | routed logic, OpenSTA | met |
+| logic_route | flow.violations | at most 0 | 0 | one run | routed logic | met |
 
 signoff/amplifier.toml judges the drawn amplifier alone. In the same run
 Magic's full rules and the kit's KLayout deck found no DRC error, LVS
 matched, the area that LVS printed was 15304 um2, and the stability row on
-the extracted core gave 64.88 deg at tt, 70.10 deg at slow and 64.58 deg at
-fast, with unity gains of 299, 150 and 341 MHz.
+the extracted core gave 64.88 deg at tt, 70.10 deg at slow and 64.58
+deg at fast, with unity gains of 299, 150 and 341 MHz.
 
 Checks that this run did not apply: the Liberty checks (the macro has no
 Liberty view), goals (none are set), the amplifier's LEF check (it is handed
@@ -88,11 +90,13 @@ signoff/aloholdr.toml --only lock` and `signoff run signoff/amplifier.toml
 --only lock` passed.
 
 The noise figure is a .noise estimate of the hold phase plus sampled kT/C,
-since ngspice has no periodic noise analysis. The three planted faults
-(cascode_to_vss on gain, thctl_early_release on the logic bench, and
-crossed_cascode_drains on the amplifier's LVS) were caught in the same run.
-The trim bench is the largest part of the CPU time, because each of its ten
-mismatch samples simulates the whole extracted macro for 720 ns.
+since ngspice has no periodic noise analysis. The four planted faults
+(cascode_to_vss and pmos_gates_swapped on gain, thctl_early_release on the
+logic bench, and crossed_cascode_drains on the amplifier's LVS) were caught
+in the same run. signoff/pending lists the one measured miss that stays
+open, the input switch's resistance spread. The trim bench is the largest
+part of the CPU time, because each of its ten mismatch samples simulates the
+whole extracted macro for 720 ns.
 
 ## 2. Commands
 
@@ -104,9 +108,11 @@ The tests and the sign-off, as CI runs them:
 
     make check
 
-Both install the Python packages of requirements.txt and stop with a message
-when a tool is missing. `make check` runs the unit tests, rebuilds the
-control-logic netlist from rtl/thctl.sv, draws the amplifier's GDS with
+Both install the Python packages of requirements.txt into a virtual
+environment under build/venv and stop with a message when a tool is missing.
+`make check` runs the unit tests, synthesises thctl from rtl/thctl.sv and
+checks the gate netlist against cells/thctl_gates.v, takes it through the
+OpenROAD flow to the routed netlist, draws the amplifier's GDS with
 layout/amplifier.py and its well junctions with layout/wells.py, runs
 `signoff run` on every configuration in signoff/ (aloholdr.toml and
 amplifier.toml) and prints signoff/pending once. The sign-off command
@@ -120,10 +126,16 @@ Targets outside CI:
 
 | Target | What it does | Record |
 |---|---|---|
+| `make thctl-gates` | synthesises thctl and copies its gate netlist to cells/thctl_gates.v | |
+| `make thctl` | runs the flow and copies the routed netlist to cells/thctl.spice | |
+| `make flow` | the OpenROAD flow alone, failing on negative slack or any violation | doc/datasheet.rst, section 7 |
+| `make logic-routed` | the logic bench on the routed netlist | |
+| `make model` | builds the real-number model in Verilator | |
+| `make plots` | reruns settle, loop and trim and plots doc/held_step.png, doc/loop_gain.png and doc/trim_transfer.png | doc/datasheet.rst, section 6 |
 | `make gds` | draws build/gds/amplifier.gds | |
 | `make layout-plot` | plots the layout to doc/amplifier_layout.png | |
 | `make wells` | rebuilds cells/amplifier_wells.spice from the GDS | |
-| `make wells-table` | extracts the amplifier and tabulates the capacitance on its budgeted nodes | doc/datasheet.rst, section 7 |
+| `make wells-table` | extracts the amplifier and tabulates the capacitance on its budgeted nodes | doc/datasheet.rst, section 8 |
 | `make crossings` | each block's shortest bench at the supply, temperature and passive crossings | doc/crossings.rst |
 | `make resistor-noise` | each res_high_po model used against 4kT/R in .noise | doc/resistor_noise.rst |
 | `make device-sweep` | body-tied lvt Vgs at the three corners | doc/device_sweep.rst |
@@ -134,15 +146,17 @@ Targets outside CI:
 
 | Folder | Contents |
 |---|---|
-| cells | one hand-written SPICE subcircuit a leaf block, cells/amplifier.spice wrapping the drawn ota, trimres and cmfb, cells/aloholdr.spice wiring them, cells/thctl.spice generated from rtl/thctl.sv, cells/amplifier_wells.spice generated from the GDS by layout/wells.py |
+| cells | one hand-written SPICE subcircuit a leaf block, cells/amplifier.spice wrapping the drawn ota, trimres and cmfb, cells/aloholdr.spice wiring them, cells/thctl_gates.v synthesised from rtl/thctl.sv, cells/thctl.spice generated from the flow's routed netlist, cells/amplifier_wells.spice generated from the GDS by layout/wells.py |
 | layout | the amplifier's layout script, its plot and the well junction script, for klayout.db |
 | rtl | control logic in SystemVerilog |
+| constraints | timing constraints of the control logic |
+| model | real-number model of the macro and its Verilator bench, in SystemVerilog |
 | benches | ngspice decks, one for each sign-off bench |
-| aloholdr | measurement posts, tester procedure and trim bench in Python |
-| scripts | logic synthesis and netlisting, logic bench, sweeps, crossings, typical run |
+| aloholdr | measurement posts, tester procedure, trim bench, model runner, model bench and SFDR in Python |
+| scripts | logic synthesis, OpenROAD flow and netlisting, logic bench, sweeps, crossings, plots, typical run |
 | signoff | sign-off configurations of the macro and the drawn amplifier, the locked limits and the pending list |
 | crossings | the configuration of the passive crossings, outside CI |
 | tests | unit tests, test cases and planted faults |
-| doc | datasheet, design review, failure notes, sweep, crossing and noise records, layout plot |
+| doc | datasheet, design review, failure notes, sweep, crossing and noise records, plots |
 
 The datasheet is doc/datasheet.rst.
