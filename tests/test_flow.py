@@ -116,7 +116,7 @@ def test_route_report_known_answer():
 
 
 def test_drc_database_known_answer():
-    assert flow.parse_drc_database((CASES / "flow_drc.lyrdb").read_text(), "drc") == 3
+    assert flow.parse_drc_database((CASES / "flow_drc_items.xml").read_text(), "drc") == 3
 
 
 @pytest.mark.parametrize("old, new, message", [
@@ -125,7 +125,7 @@ def test_drc_database_known_answer():
     ("report-database", "report-base", "not a KLayout report database"),
 ])
 def test_garbled_drc_database_fails(old, new, message):
-    text = (CASES / "flow_drc.lyrdb").read_text().replace(old, new)
+    text = (CASES / "flow_drc_items.xml").read_text().replace(old, new)
     with pytest.raises(flow.FlowError, match=message):
         flow.parse_drc_database(text, "drc")
 
