@@ -131,7 +131,7 @@ Targets outside CI:
 | `make flow` | the OpenROAD flow alone, failing on negative slack or any violation | doc/datasheet.rst, section 7 |
 | `make logic-routed` | the logic bench on the routed netlist | |
 | `make model` | builds the real-number model in Verilator | |
-| `make plots` | reruns settle, loop and trim and plots doc/held_step.png, doc/loop_gain.png and doc/trim_transfer.png | doc/datasheet.rst, section 6 |
+| `make plots` | plots doc/held_step.png, doc/loop_gain.png and doc/trim_transfer.png from the run folders of the last `make check` | doc/datasheet.rst, section 6 |
 | `make gds` | draws build/gds/amplifier.gds | |
 | `make layout-plot` | plots the layout to doc/amplifier_layout.png | |
 | `make wells` | rebuilds cells/amplifier_wells.spice from the GDS | |
