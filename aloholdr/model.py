@@ -85,6 +85,21 @@ def finite(value, what):
     return value
 
 
+def ascending_pairs(points, label, names, form):
+    """Finite (x, y) pairs with x rising strictly, as floats."""
+    pairs = []
+    for index, point in enumerate(points):
+        try:
+            x, y = point
+        except (TypeError, ValueError):
+            raise ModelError(f"{label} {index}: {point!r} is not a {form} pair") from None
+        x, y = finite(x, f"{label} {index} {names[0]}"), finite(y, f"{label} {index} {names[1]}")
+        if pairs and x <= pairs[-1][0]:
+            raise ModelError(f"{label} {index}: {names[0]} {x!r} not above {pairs[-1][0]!r}")
+        pairs.append((x, y))
+    return pairs
+
+
 def check(values, rtg):
     """Checked copies of the parameters and the rtg rows."""
     if not isinstance(values, dict):
@@ -105,18 +120,10 @@ def check(values, rtg):
             raise ModelError(f"{name} = {value!r} outside {'[' if least_in else '('}{least:g}, "
                              f"{most:g}{']' if most_in else ')'}")
 
-    rows = []
-    for index, row in enumerate(rtg):
-        try:
-            voltage, resistance = row
-        except (TypeError, ValueError):
-            raise ModelError(f"rtg row {index}: {row!r} is not a (volts, ohms) pair") from None
-        voltage, resistance = finite(voltage, f"rtg row {index} voltage"), finite(resistance, f"rtg row {index} resistance")
+    rows = ascending_pairs(rtg, "rtg row", ("voltage", "resistance"), "(volts, ohms)")
+    for index, (_, resistance) in enumerate(rows):
         if resistance <= 0.0:
             raise ModelError(f"rtg row {index}: resistance {resistance!r} not positive")
-        if rows and voltage <= rows[-1][0]:
-            raise ModelError(f"rtg row {index}: voltage {voltage!r} not above {rows[-1][0]!r}")
-        rows.append((voltage, resistance))
     if not MIN_ROWS <= len(rows) <= MAX_ROWS:
         raise ModelError(f"{len(rows)} rtg rows, {MIN_ROWS} to {MAX_ROWS} needed")
     return checked, rows
@@ -257,20 +264,10 @@ def trim_pins(code):
 
 
 def pwl_lines(name, points):
-    lines, last = [], None
-    for index, point in enumerate(points):
-        try:
-            time, volts = point
-        except (TypeError, ValueError):
-            raise ModelError(f"{name} point {index}: {point!r} is not a (time, volts) pair") from None
-        time, volts = finite(time, f"{name} point {index} time"), finite(volts, f"{name} point {index} volts")
-        if last is not None and time <= last:
-            raise ModelError(f"{name} point {index}: time {time!r} not after {last!r}")
-        last = time
-        lines.append(f"{name} {time!r} {volts!r}")
-    if not lines:
+    pairs = ascending_pairs(points, f"{name} point", ("time", "volts"), "(time, volts)")
+    if not pairs:
         raise ModelError(f"{name} has no points")
-    return lines
+    return [f"{name} {time!r} {volts!r}" for time, volts in pairs]
 
 
 def run(executable, params_path, clock, inputs, reads, folder, vcm, trim):

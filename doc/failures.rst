@@ -182,56 +182,59 @@ former.
 16. Clock tree in front of the clock gate
 -----------------------------------------
 
-The first flow run of thctl built its clock tree on clk, which put a
-clkbuf between the clk pin and the nor gate that drives clk_g_b, so every
-sampling instant moved later. The tree is now built on the synchroniser
-clock clk_s alone (CTS_ARGS -clk_nets clk_s), and scripts/flow_thctl.py
-fails when any cell stands between clk and clk_g_b.
+The first flow run of thctl, before commit 47e807d, built its clock tree on
+clk, which put a clkbuf between the clk pin and the nor gate that drives
+clk_g_b, so every sampling instant moved later. The tree is now built on the
+synchroniser clock clk_s alone (CTS_ARGS -clk_nets clk_s), and
+scripts/flow_thctl.py fails when any cell stands between clk and clk_g_b.
 
 17. Output buffers removed by the flow
 --------------------------------------
 
-The stock flow's repair removed the buffers that synthesis placed on the
-loaded outputs, which left pd_a a plain wire from the pd pin. Every cell of
-the gate netlist except the two flops is now dont_touch. global_connect
-skips dont_touch cells, so the mark is lifted while the power grid is built
-and set again after it, and the flow script checks that every supply pin is
-connected.
+In the flow runs before commit 47e807d, the stock flow's repair removed the
+buffers that synthesis placed on the loaded outputs, which left pd_a a plain
+wire from the pd pin. Every cell of the gate netlist except the two flops is
+now dont_touch. global_connect skips dont_touch cells, so the mark is lifted
+while the power grid is built and set again after it, and the flow script
+checks that every supply pin is connected.
 
 18. Hold repair stopped at a kept gate
 --------------------------------------
 
-With HOLD_SLACK_MARGIN at 0.05 ns the repairer tried to place a buffer at a
-trim pin ahead of a dont_touch nand2 and stopped the flow (RSZ-3009). The
-trim to shunt paths have about 0.05 ns of hold slack at the fast Liberty,
-so the margin is now 0.02 ns, and the routed timing holds 0.046 ns.
+In a flow run before commit 47e807d, with HOLD_SLACK_MARGIN at 0.05 ns, the
+repairer tried to place a buffer at a trim pin ahead of a dont_touch nand2
+and stopped the flow (RSZ-3009). The trim to shunt paths have about 0.05 ns
+of hold slack at the fast Liberty, so the margin is now 0.02 ns, and the
+routed timing of the CI run on commit c2193b5 holds 0.046 ns.
 
 19. False violation on the gated clock output
 ---------------------------------------------
 
-An output delay on clk_g_b timed the clock itself as data from the clk pin
-and gave -1.48 ns. clk_g_b now has no output delay. Its delay from clk is
-reported on its own by the flow script.
+In a flow run before commit 47e807d, an output delay on clk_g_b timed the
+clock itself as data from the clk pin and gave -1.48 ns. clk_g_b now has no
+output delay. Its delay from clk is reported on its own by the flow script.
 
 20. Clock gate over its Liberty limits at the slow corner
 ---------------------------------------------------------
 
-The routed timing at ss_n40C_1v60 found the nor2_4 on clk_g_b at 1.647 ns
-of slew against its 1.496 ns limit and 0.121 pF of load against its 0.110 pF
-limit. Its slower edge took 1.47 ns from clk. The gate is now nor2_8, which clears both
-limits, and the flow counts every max slew, capacitance and fanout violator
-of either Liberty as a violation.
+The routed timing at ss_n40C_1v60, in the flow run before commit 47e807d
+that first wrote back a routed netlist, found the nor2_4 on clk_g_b at 1.647
+ns of slew against its 1.496 ns limit and 0.121 pF of load against its 0.110
+pF limit. Its slower edge took 1.47 ns from clk. The gate is now nor2_8,
+which clears both limits, and the flow counts every max slew, capacitance
+and fanout violator of either Liberty as a violation.
 
 21. Model held values short of the transistors
 ----------------------------------------------
 
-The first model bench, with no sampling gain, missed the transistors by
-1.22 mV at tt, 1.33 mV at slow and 1.03 mV at fast in ``signoff sim
+The first model bench, with no sampling gain, missed the transistors by 1.22
+mV at tt, 1.33 mV at slow and 1.03 mV at fast in ``signoff sim
 signoff/aloholdr.toml model`` runs on the extracted core with the nor2_4
-thctl. Both steps held about 0.2% short, with an offset near 0.15 mV at
-tt. The summing-node switches' channel charge splits through the input
-switch as p1e opens, so the charge that Cs keeps is not exactly Cs times
-the plate difference. The bench now measures the held charge at six levels
-in a short transient of thctl, clkgen and the core, and the model scales
-the plate difference by its linear part (sample_gain), while the offset
-and the even and odd parts join the static polynomial.
+thctl, made on the bench before commit c2193b5. Both steps held about 0.2%
+short, with an offset near 0.15 mV at tt. The summing-node switches' channel
+charge splits through the input switch as p1e opens, so the charge that Cs
+keeps is not exactly Cs times the plate difference. The bench now measures
+the held charge at six levels in a short transient of thctl, clkgen and the
+core, and the model scales the plate difference by its linear part
+(sample_gain), while the offset and the even and odd parts join the static
+polynomial.

@@ -81,9 +81,11 @@ matched, the area that LVS printed was 15304 um2, and the stability row on
 the extracted core gave 64.88 deg at tt, 70.10 deg at slow and 64.58
 deg at fast, with unity gains of 299, 150 and 341 MHz.
 
-Checks that this run did not apply: the Liberty checks (the macro has no
-Liberty view), goals (none are set), the amplifier's LEF check (it is handed
-over with no LEF), and the lock check, which compares the limits files with
+Checks that this run did not apply: the Liberty checks liberty, arcs,
+logic and reference (the macro has no Liberty view, and signoff's logic
+check is one of them, not the logic bench), goals (none are set), the
+amplifier's LEF check (it is handed over with no LEF), the amplifier
+configuration's rebuilt check (it lists no rebuilt file), and the lock check, which compares the limits files with
 the locked copies kept beside the project and reported N/A in the clone,
 which has nothing beside it. In the working checkout, `signoff run
 signoff/aloholdr.toml --only lock` and `signoff run signoff/amplifier.toml
