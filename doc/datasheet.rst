@@ -144,7 +144,8 @@ reading, repeated at the end, moved by more than 0.05 mV.
 
 Every figure below comes from one sign-off run, the whole of ``make check``
 in ``.ci/run`` on a clean clone of commit c2193b5, unless the row says
-otherwise. The source column says what was simulated. On the extracted
+otherwise. A second such run on commit 54870f1 gave the same value for every
+row. The source column says what was simulated. On the extracted
 core, the amplifier (ota, trimres and cmfb) is the netlist that signoff
 extracts from the GDS of layout/amplifier.py, capacitance only, with the
 well junctions of section 8 added back. bias, sampler and clkgen are

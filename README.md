@@ -40,7 +40,11 @@ The figures below follow section 6 of the datasheet and come from one
 `.ci/run` on a clean clone of commit c2193b5 (2026-12-25). Its `signoff
 run` gave SIGNOFF PASS for signoff/aloholdr.toml and SIGNOFF PASS for
 signoff/amplifier.toml. The whole of `.ci/run` took 1124 s of wall time
-and 126.8 CPU-minutes on 8 cores.
+and 126.8 CPU-minutes on 8 cores. A second `.ci/run` on a clean clone of
+commit 54870f1, whose later changes touch only documents, a test case's
+file name and the model runner's input checks, gave the same value for every
+row of both configurations (values.csv compared), SIGNOFF PASS for both, in
+1000 s and 116.1 CPU-minutes.
 
 Every transistor figure was simulated with the amplifier (ota, trimres and
 cmfb) extracted from its GDS, capacitance only, with the well junctions that
