@@ -47,6 +47,15 @@ xm9b  y2p  vbp2 vdd  vdd  sky130_fd_pr__pfet_01v8     w=40 l=0.5 nf=8      ad=10
 xm10  vs2  vctl vss  vss  sky130_fd_pr__nfet_01v8     w=100 l=0.5 nf=20    ad=25 as=28 pd=100 ps=110    $ 0.3 mA sets slew, saturated at vs2 0.2 V
 
 * ------------------------------------------------------------------------------
+* Hold load
+* ------------------------------------------------------------------------------
+* The OTA's hold noise power falls as 1/C of its load, paid for with the
+* spare settling time: loop unity gain about 105 MHz at slow. Top plate
+* (met4) on the output, bottom plate (met3) on vss as its shield.
+xc2a  vop  vss  sky130_fd_pr__cap_mim_m3_1 w=27 l=12                                                    $ 0.65 pF, 1.4 x the hold load
+xc2b  von  vss  sky130_fd_pr__cap_mim_m3_1 w=27 l=12                                                    $ 0.65 pF, 1.4 x the hold load
+
+* ------------------------------------------------------------------------------
 * Level servo
 * ------------------------------------------------------------------------------
 * PMOS pair, since vs2 and vt sit near 0.2 V; output rises with vs2. The

@@ -835,10 +835,12 @@ def res_terminal(shapes, heads, key, end, net):
 # ------------------------------------------------------------------------------
 # Bottom plate on met3, top plate on met4 with via3 onto capm. A met3 tab
 # takes the bottom plate down, a met4 tab the top plate, each to a via2 on
-# its track in the channel below.
+# its track in the channel below. Two rows, top first: the OTA's hold loads,
+# then the CMFB and servo capacitors, each row with its channel below.
 
 def mim_plan():
-    return ["cmfb.crp", "cmfb.ccp", "ota.c1", "cmfb.ccn", "cmfb.crn"]
+    return [["ota.c2a", "ota.c2b"],
+            ["cmfb.crp", "cmfb.ccp", "ota.c1", "cmfb.ccn", "cmfb.crn"]]
 
 
 def draw_mims(shapes, dev, plan, bottom_y):
@@ -863,8 +865,7 @@ def draw_mims(shapes, dev, plan, bottom_y):
             for j in range(ny):
                 shapes.square("via3", ox + i * VIA3_PITCH, oy + j * VIA3_PITCH, 200)
         # tabs: bottom plate left of centre, top plate right, mirrored on the n side
-        left_side = index < len(caps) / 2 or (index == len(caps) // 2)
-        sign = -1 if left_side else 1
+        sign = -1 if x1 + w / 2 <= 0 else 1
         bx = x1 + w / 2 + sign * w / 4
         tx = x1 + w / 2 - sign * w / 4
         terms.append(Terminal(cap["bot"], bx, y1 - CAPM_M3, "down_m3"))
@@ -899,15 +900,16 @@ def row_depth(row):
 
 def build(root):
     ports, dev = read_devices(root)
-    shapes = Shapes()
     drawn = defaultdict(int)
     rows = floorplan(dev)
-    # MIM field, channel 0, resistors, channel 1, rows with a channel above
-    # each. Channel heights depend on their nets, so each block is drawn at
+    # MIM rows, resistors and transistor rows, each block with a channel
+    # below it. Channel heights depend on their nets, so each block is drawn at
     # its own origin and shifted when the stack is known.
     blocks = []
-    mim_terms, mim_box = draw_mims(shapes, dev, mim_plan(), 0)
-    blocks.append(("mim", mim_terms, mim_box, shapes))
+    for plan in mim_plan():
+        mim_shapes = Shapes()
+        mim_terms, mim_box = draw_mims(mim_shapes, dev, plan, 0)
+        blocks.append(("mim", mim_terms, mim_box, mim_shapes))
     res_shapes = Shapes()
     res_terms, res_box = draw_resistors(res_shapes, dev, resistor_plan(dev), 0)
     blocks.append(("res", res_terms, res_box, res_shapes))
@@ -923,7 +925,7 @@ def build(root):
     for key, d in dev.items():
         if d["kind"].startswith(("nfet", "pfet")) and drawn[key] != d["nf"]:
             raise LayoutError(f"{key}: {drawn[key]} fingers drawn, netlist has {d['nf']}")
-    placed = {key for group in resistor_plan(dev) for key in group} | set(mim_plan())
+    placed = {key for group in resistor_plan(dev) + mim_plan() for key in group}
     for key, d in dev.items():
         if d["kind"] in ("res", "mim") and key not in placed:
             raise LayoutError(f"{key}: not placed")
@@ -1016,6 +1018,8 @@ def assemble(root, out_path):
             height = 2 * CHANNEL_MARGIN + max(0, len(slots) - 1) * TRACK_PITCH + TRACK_W
             if chans[k]["down"] and blocks[k][0] == "mim":
                 height += 1800   # top plate pads 1.2 um off the bottom plates
+            if blocks[k + 1][0] == "mim":
+                height += 1200   # pads and tabs 1.34 um off the MIM row below (capm.11)
             top = y
             for index, net in ((i, n) for i, group in enumerate(slots) for n in group):
                 track_y[(k, net)] = snap(top - CHANNEL_MARGIN - TRACK_W / 2
@@ -1030,8 +1034,8 @@ def assemble(root, out_path):
                 final.box(layer, x1, y1 + shift, x2, y2 + shift)
         for t in block[1]:
             t.y += shift
-    # extent of all blocks for trunk placement
-    xmax = max(max(abs(b[2][0]), abs(b[2][2])) for b in blocks[1:])
+    # extent of the blocks below the MIM field for trunk placement
+    xmax = max(max(abs(b[2][0]), abs(b[2][2])) for b in blocks if b[0] != "mim")
     # trunk side by terminal centroid
     term_x = defaultdict(list)
     for k, ch in enumerate(chans):
