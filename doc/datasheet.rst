@@ -15,8 +15,9 @@ of an 8-bit 20 MS/s pipeline ADC on SKY130 at 1.71 to 1.89 V and -40 to
 two-stage OTA with no Miller capacitor. A low-gain NMOS cascode first stage
 on res_high_po loads drives nfet_01v8_lvt source followers, which set the
 level of a telescopic lvt second stage with NMOS cascodes and cascoded PMOS
-loads. The input pairs and followers sit in isolated p-wells with their
-bodies at their own source nodes. A level servo holds the second stage's
+loads. A 0.65 pF MIM capacitor at each OTA output lowers the hold noise.
+The input pairs and followers sit in isolated p-wells with their bodies at
+their own source nodes. A level servo holds the second stage's
 common-source node vs2 at vt, 0.20 V from iref through res_high_po, by
 setting the first-stage tail current. A switched-capacitor CMFB sets the
 output common mode. The control block thctl sequences power-down and
@@ -188,8 +189,10 @@ typical. On commit d66f455 it gave a sigma of 4.02 mV on the extracted core
 and 3.96 mV on the schematic, so 3 sigma is 12 mV, the plan's budget, and
 the extraction does not widen it. The near-Nyquist run fitted an aperture
 delay of 0.084 ns. SFDR and output noise are stretch rows. Output noise
-is missed, and is a .noise estimate of the hold phase plus the sampled kT/C,
-because ngspice has no periodic noise analysis. The model agreement row
+is a .noise estimate of the hold phase plus the sampled kT/C, because
+ngspice has no periodic noise analysis. The table's noise row comes from
+commit c2193b5, before the hold load of section 6.1 was added. The model
+agreement row
 compares the model with a whole-circuit transient at each corner, and the
 SFDR row runs the model alone (section 9).
 
@@ -218,6 +221,58 @@ read marked.
 
 .. image:: loop_gain.png
    :width: 480
+
+6.1 Output noise
+~~~~~~~~~~~~~~~~
+
+The OTA's hold noise sets the noise row. On commit d5cbbe1 the noise bench
+gave 239 to 259 uV of OTA noise over the corners against 80 to 99 uV of
+sampled kT/C, which the 1 pF sampling capacitors fix. The OTA's integrated
+noise power falls as 1/C of its load in hold, so each OTA output carries a
+0.65 pF cap_mim_m3_1 to vss inside the amplifier (xc2a and xc2b in
+cells/ota.spice). The loop's unity gain at slow falls from 150 to 103 MHz,
+so the load in hold is about 1.45 times what it was, and the settling time
+that was spare pays for it. More first-stage transconductance would not
+serve, because the first pair's own noise does not fall with it, and the
+1.8 to 2.4 times gm1 that the row would need leaves 41 to 50 deg of phase
+margin at fast by the plan's estimate, which was not simulated.
+
+The figures below come from ``signoff sim signoff/aloholdr.toml BENCH
+--corner CORNER`` runs of the noise and loop benches on commit 288edae,
+with the core as in the table above (amplifier extracted, with its well
+junctions, and bias, sampler and clkgen schematic).
+
+======  =========  ============  ============  ==========  ============
+Corner  OTA noise  Sampled kT/C  Output noise  Unity gain  Phase margin
+======  =========  ============  ============  ==========  ============
+tt      185.2 uV   91.0 uV       206.4 uV      209 MHz     70.92 deg
+slow    199.8 uV   80.2 uV       215.3 uV      103 MHz     74.98 deg
+fast    191.5 uV   99.4 uV       215.8 uV      241 MHz     70.79 deg
+======  =========  ============  ============  ==========  ============
+
+The worst output noise, 215.8 uV at fast, is 34.2 uV under the 250 uV row.
+The same commit gave the other loop, gain and settling rows below, each
+from its own bench at each corner in the same way.
+
+============================  ==========  ==========  ==========  ===============
+Figure                        tt          slow        fast        Limit
+============================  ==========  ==========  ==========  ===============
+CM loop phase margin          84.39 deg   86.08 deg   82.10 deg   at least 55 deg
+Level loop margin             64.59 deg   72.62 deg   61.29 deg   at least 55 deg
+Open-loop gain                61.18 dB    55.97 dB    60.80 dB    at least 50 dB
+Settling error, 22 ns         0.0004 mV   0.0012 mV   0.0013 mV   at most 2 mV
+============================  ==========  ==========  ==========  ===============
+
+At slow the held output stays within 2 mV of its final value from 11.3 ns
+after the hold edge, against 7.1 ns on commit d5cbbe1 without the added
+load, in the settle bench's waveform. function_tt gave 2.18 mV at tt,
+function 1.86 mV at slow, startup 147.9 ns at slow and the model bench 0.37
+mV of held error at slow, close to the figures of section 6. In track the
+output short leaves up to 7.5 mV of the last held value at the next hold
+edge at slow, against 1.0 mV on commit d5cbbe1, because its switch
+conducts weakly at mid-rail there and now discharges 0.65 pF more on each
+side. The flip-around hold does not depend on the output's starting value,
+and neither function row moved.
 
 7. Control logic
 ----------------
@@ -269,10 +324,13 @@ p-well pockets of their own over one deep n-well, and the followers sit in
 pockets of their own beside the stage-2 gates. The stage-2 PMOS loads and
 cascodes are interdigitated with dummies, the trim resistors are
 interleaved unit strips with dummy strips at both ends, and the MIM
-capacitors sit in one field symmetric about the axis.
+capacitors sit in a field of two rows symmetric about the axis, the OTA's
+hold loads in the top row.
 Magic's full rules and the kit's KLayout deck find no error, and LVS
 matches, in the sign-off run of section 6. The area that LVS reports is
-15304 um2.
+16575 um2 (72.6 x 228.3 um) in ``signoff run signoff/amplifier.toml`` on
+commit 288edae, which gave SIGNOFF PASS, against 15304 um2 before the hold
+loads.
 
 .. image:: amplifier_layout.png
    :width: 300
@@ -455,7 +513,8 @@ with its own mismatch draw.
 
 signoff/pending lists the one open item, the input switch's resistance
 spread over the input range, which misses the plan's 30% (section 9 and
-doc/sampler_track.rst). Output noise, a stretch row, is missed at 271.1 uV
-against 250 uV. The trim range at slow is about 12.5 mV, which no row
+doc/sampler_track.rst). Output noise, a stretch row, is met at 215.8 uV
+against 250 uV in the runs of section 6.1, which are not yet a whole
+sign-off run. The trim range at slow is about 12.5 mV, which no row
 judges. The routed wires of thctl and the junctions of its cells are not in
 the transistor netlist.

@@ -238,3 +238,15 @@ the held charge at six levels in a short transient of thctl, clkgen and the
 core, and the model scales the plate difference by its linear part
 (sample_gain), while the offset and the even and odd parts join the static
 polynomial.
+
+22. Second MIM row too close to the first
+-----------------------------------------
+
+The first drawing of the OTA's hold loads, a second MIM row above the CMFB
+and servo capacitors before commit 288edae, failed DRC in ``signoff run
+signoff/amplifier.toml --only drc,lvs``: KLayout's capm.2b_a (1.2 um from a
+bottom plate to other met3) and Magic's capm.11 (1.34 um from capm to
+unrelated met3) at the vias of the channel between the rows. The channel's
+lowest met3 pad stood 0.3 um above the lower row's bottom plate, a spacing
+meant for plain met3. A channel with a MIM row below it is now 1.2 um
+taller, and the same run gave no DRC error.
