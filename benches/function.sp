@@ -35,10 +35,12 @@ vinn     inn_src  vcm_src  pwl(
 * ------------------------------------------------------------------------------
 * Analysis
 * ------------------------------------------------------------------------------
+* The maximum step, 70 ps, is the largest at which a typical run kept its
+* figure within a tenth of the row's margin (doc/transient_steps.rst).
 .control
 set num_threads=1
 save clk pd inp_src inn_src outp outn
-tran 20p 605n 0 20p
+tran 20p 605n 0 70p
 let clkpin = v(clk)
 let vin    = v(inp_src) - v(inn_src)
 let vout   = v(outp) - v(outn)

@@ -21,10 +21,12 @@ vsinn    inn_src  vcm_src  sin(0 -0.25 {fin})
 * ------------------------------------------------------------------------------
 * Analysis
 * ------------------------------------------------------------------------------
+* The maximum step, 40 ps, is the largest at which a typical run kept its
+* figure within a tenth of the row's margin (doc/transient_steps.rst).
 .control
 set num_threads=1
 save clk pd inp_src inn_src outp outn xdut.xcore.p1e xdut.xcore.p1 xdut.xcore.p2
-tran 20p 955n 0 20p
+tran 20p 955n 0 40p
 let clkpin = v(clk)
 let vin    = v(inp_src) - v(inn_src)
 let vout   = v(outp) - v(outn)

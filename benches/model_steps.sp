@@ -14,7 +14,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=12
 save clk pd outp outn xdut.xcore.p1e
-tran 20p $&steps_stop 0 20p
+tran 20p $&steps_stop 0 100p
 let clkpin = v(clk)
 let vout   = v(outp) - v(outn)
 let p1e    = v(xdut.xcore.p1e)

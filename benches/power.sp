@@ -36,10 +36,12 @@ vinn     inn_src  vcm_src  pwl(
 * ------------------------------------------------------------------------------
 * Analysis
 * ------------------------------------------------------------------------------
+* The maximum step, 500 ps, is the largest at which a typical run kept its
+* figure within a tenth of the row's margin (doc/transient_steps.rst).
 .control
 set num_threads=1
 save vdd vdd#branch
-tran 20p 385n 0 20p
+tran 20p 385n 0 500p
 let supply = -v(vdd)*i(vdd)
 meas tran supply_w avg supply from=180.1n to=380.1n
 let track_mw = supply_w*1000

@@ -21,10 +21,12 @@ vsinn    inn_src  vcm_src  sin(0 -0.25 8.75meg)
 * ------------------------------------------------------------------------------
 * Analysis
 * ------------------------------------------------------------------------------
+* The maximum step, 500 ps, is the largest at which a typical run kept its
+* figure within a tenth of the row's margin (doc/transient_steps.rst).
 .control
 set num_threads=1
 save vdd#branch
-tran 20p 400n 0 20p
+tran 20p 400n 0 500p
 meas tran supply_a avg i(vdd) from=300n to=400n
 let current_ua = -supply_a*1e6
 print current_ua

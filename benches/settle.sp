@@ -27,10 +27,12 @@ vinn     inn_src  vcm_src  pwl(0n  0.25  205n  0.25  205.5n -0.25  380n -0.25  3
 * ------------------------------------------------------------------------------
 * Analysis
 * ------------------------------------------------------------------------------
+* The maximum step, 500 ps, is the largest at which a typical run kept its
+* figure within a tenth of the row's margin (doc/transient_steps.rst).
 .control
 set num_threads=1
 save clk pd inp_src inn_src outp outn
-tran 20p 560n 0 20p
+tran 20p 560n 0 500p
 let clkpin = v(clk)
 let vin    = v(inp_src) - v(inn_src)
 let vout   = v(outp) - v(outn)
