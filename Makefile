@@ -69,7 +69,8 @@ tests: setup
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration in signoff/ is run whole, and each must end PASS or
-# OPEN. The pending list is printed once, after the last.
+# OPEN. The pending list is printed once, after the last, and then the time
+# each bench took, from its run folders.
 
 SIGNOFF_CONFIGS := $(sort $(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
 
@@ -83,6 +84,8 @@ signoff: setup build/thctl/thctl.spice $(LAYOUT_GDS) $(WELLS_BUILT)
 	done; \
 	echo "==== signoff/pending ===="; \
 	cat signoff/pending; \
+	echo "==== bench times ===="; \
+	$(PYTHON) scripts/bench_times.py $(addprefix build/signoff/,$(notdir $(SIGNOFF_CONFIGS:.toml=))) || status=1; \
 	exit $$status
 
 check: tests signoff
