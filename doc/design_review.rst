@@ -262,3 +262,44 @@ the figures of the review itself, and a fix names the run of its own.
      - benches/cm_loop_track.sp measures it in track.
      - ``make crossings`` at the three corners and every crossing
        (doc/crossings.rst).
+
+4. Review of the whole macro
+----------------------------
+
+The plan for drawing the remaining blocks, mending the common-mode start-up
+and meeting the noise row was reviewed against the landed design. The
+start-up case came from two probe runs of the startup bench at slow, the
+others from reading. W4, W6 and W7 concern the drawing of sampler, bias,
+clkgen and the macro, which has not started, and are not listed yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W3
+     - Extracting sampler, clkgen and bias finger by finger makes each
+       transient about 1.5 times dearer, and with the new configurations
+       the plan reaches about 185 CPU-minutes against 150.
+     - serious
+     - Each transient bench takes the largest maximum step at which a
+       typical run keeps its figure within a tenth of the row's margin
+       (doc/transient_steps.rst). The trim search runs nine reads from the
+       second hold after init, 560 ns in place of 720 ns. No row, corner
+       or mismatch sample was cut.
+     - CPU-minutes and each bench's share of the CI run in the README,
+       printed by ``make check`` after the sign-off runs.
+   * - W5
+     - Meeting the noise row with more first-stage transconductance needs
+       1.8 to 2.4 times gm1, which leaves 41 to 50 degrees of phase margin
+       at fast by the plan's estimate.
+     - serious
+     - A 0.65 pF cap_mim_m3_1 at each OTA output inside the amplifier,
+       about 1.45 times the load in hold, paid for with spare settling
+       time. The loop's unity gain at slow is 103.5 MHz.
+     - noise row at every corner with at least 15 uV of margin, and every
+       stability and settling row (datasheet, section 6).
