@@ -15,7 +15,7 @@
 + tailgate vcm iref clk_g_b init init_b pd_a pd_a_b
 + shunt_p_b3 shunt_p_b2 shunt_p_b1 shunt_p_b0 shunt_n_b3 shunt_n_b2 shunt_n_b1 shunt_n_b0
 
-xbias    vdd vss iref vcm pd_a pd_a_b vbn vbp vt vcn1 vcn2 vcp vbcm bias
+xbias    vdd vss iref vcm pd_a pd_a_b init_b vbn vbp vt vcn1 vcn2 vcp vbcm servo bias
 
 xamp     vdd vss sump sumn otap oton outp outn vcm vbcm vctl vt vcn1 vcn2
 +        vcp vbp vbp vbn pd_a servo tailgate p1 p1_b p2 p2_b init init_b
