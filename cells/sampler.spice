@@ -61,24 +61,25 @@ xp4   outp  p1_b  outn vdd  sky130_fd_pr__pfet_01v8     w=20 l=0.15 nf=4  ad=5.0
 * Init switches, outputs to vcm
 * ------------------------------------------------------------------------------
 * four of each, because a weaker switch lets the stage-2 loads pull both
-* outputs 0.3 V high while bias starts at slow, and Cc then leaves init with
-* that error, which the CMFB clears by a fifth a cycle
+* outputs high while bias starts at slow, and Cc then leaves init with that
+* error. The PMOS are lvt: at slow and -40 C a pfet_01v8 beside the NMOS
+* gave 3 to 5 kohm between 0.9 and 1.0 V, the lvt pair about 0.4 kohm.
 xn5p  outp  init   vcm  vss sky130_fd_pr__nfet_01v8 w=8  l=0.15 ad=2.3 as=2.3 pd=17 ps=17        $ holds outputs near vcm as bias starts
 xn5pb outp  init   vcm  vss sky130_fd_pr__nfet_01v8 w=8  l=0.15 ad=2.3 as=2.3 pd=17 ps=17
 xn5pc outp  init   vcm  vss sky130_fd_pr__nfet_01v8 w=8  l=0.15 ad=2.3 as=2.3 pd=17 ps=17
 xn5pd outp  init   vcm  vss sky130_fd_pr__nfet_01v8 w=8  l=0.15 ad=2.3 as=2.3 pd=17 ps=17
-xp5p  outp  init_b vcm  vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.3 as=3.5 pd=18 ps=27
-xp5pb outp  init_b vcm  vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.3 as=3.5 pd=18 ps=27
-xp5pc outp  init_b vcm  vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.3 as=3.5 pd=18 ps=27
-xp5pd outp  init_b vcm  vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.3 as=3.5 pd=18 ps=27
+xp5p  outp  init_b vcm  vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=4 ad=2.3 as=3.5 pd=18 ps=27
+xp5pb outp  init_b vcm  vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=4 ad=2.3 as=3.5 pd=18 ps=27
+xp5pc outp  init_b vcm  vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=4 ad=2.3 as=3.5 pd=18 ps=27
+xp5pd outp  init_b vcm  vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=4 ad=2.3 as=3.5 pd=18 ps=27
 xn5n  outn  init   vcm  vss sky130_fd_pr__nfet_01v8 w=8  l=0.15 ad=2.3 as=2.3 pd=17 ps=17
 xn5nb outn  init   vcm  vss sky130_fd_pr__nfet_01v8 w=8  l=0.15 ad=2.3 as=2.3 pd=17 ps=17
 xn5nc outn  init   vcm  vss sky130_fd_pr__nfet_01v8 w=8  l=0.15 ad=2.3 as=2.3 pd=17 ps=17
 xn5nd outn  init   vcm  vss sky130_fd_pr__nfet_01v8 w=8  l=0.15 ad=2.3 as=2.3 pd=17 ps=17
-xp5n  outn  init_b vcm  vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.3 as=3.5 pd=18 ps=27
-xp5nb outn  init_b vcm  vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.3 as=3.5 pd=18 ps=27
-xp5nc outn  init_b vcm  vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.3 as=3.5 pd=18 ps=27
-xp5nd outn  init_b vcm  vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.3 as=3.5 pd=18 ps=27
+xp5n  outn  init_b vcm  vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=4 ad=2.3 as=3.5 pd=18 ps=27
+xp5nb outn  init_b vcm  vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=4 ad=2.3 as=3.5 pd=18 ps=27
+xp5nc outn  init_b vcm  vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=4 ad=2.3 as=3.5 pd=18 ps=27
+xp5nd outn  init_b vcm  vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=4 ad=2.3 as=3.5 pd=18 ps=27
 
 * ------------------------------------------------------------------------------
 * Estimated wire and plate loads
