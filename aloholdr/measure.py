@@ -40,6 +40,8 @@ SETTLE_STEP   = 0.9       # least input step of a judged settling hold, V
 STARTUP_BAND  = 2e-3      # start-up: held samples within this of steady
 STEADY_HOLDS  = 3         # last held samples that give the steady value
 LEAST_STEADY  = 10e-3     # steady value clear of the init level (0 V)
+LEAST_RUN     = 250e-9    # init falling to the last held sample
+MOST_DRIFT    = 1e-3      # common-mode move a cycle at the steady value
 
 
 # ------------------------------------------------------------------------------
@@ -288,25 +290,40 @@ def settling(wave, vdd=None, stretched=STRETCHED, window=FINAL_WINDOW, min_step=
 @dataclass
 class Startup:
     release: float
+    init:    float       # init falls
     edges:   np.ndarray
     held:    np.ndarray
+    common:  np.ndarray  # output common mode of each held sample, from vcm
     steady:  float
+    drift:   float       # largest common-mode move a cycle at the steady value
     first:   int         # first sample from which all stay in the band
+    after:   int         # first hold edge after init falls
 
     @property
     def time(self):
         return float(self.edges[self.first] + HELD_DELAY - self.release)
 
+    @property
+    def first_error(self):
+        """First held sample after init falls, from the steady value."""
+        return float(self.held[self.after] - self.steady)
+
+    @property
+    def first_common(self):
+        return float(self.common[self.after])
+
 
 def startup(wave, vdd=None, band=STARTUP_BAND, steady_holds=STEADY_HOLDS, least_steady=LEAST_STEADY,
-            delay=HELD_DELAY):
+            least_run=LEAST_RUN, most_drift=MOST_DRIFT, delay=HELD_DELAY):
     """Release to the first held sample after which all stay within band of steady.
 
-    pd falls once and stays low. Every falling clock edge after the release
-    counts, those before init releases too. The input is constant, and the
-    steady value is the mean of the last held samples, which must agree
-    within half the band. It must sit clear of the init level (0 V), or
-    samples taken in init would pass as settled.
+    pd falls once and stays low, and init falls once after it. Every falling
+    clock edge after the release counts, those before init falls too. The
+    input is constant, and the steady value is the mean of the last held
+    samples, which must agree within half the band, while their output
+    common mode moves by most_drift a cycle at most. The last sample lies
+    least_run or more after init falls. The steady value must sit clear of
+    the init level (0 V), or samples taken in init would pass as settled.
     """
     level = supply(wave, vdd) / 2
     time, pd = wave["time"], wave["pd"]
@@ -317,18 +334,37 @@ def startup(wave, vdd=None, band=STARTUP_BAND, steady_holds=STEADY_HOLDS, least_
     returns = crossings(time, pd, level, falling=False)
     if np.any(returns > release):
         raise MeasureError("pd rises again after its release")
+    inits = crossings(time, wave["init"], level, falling=True)
+    inits = inits[inits > release]
+    if inits.size != 1:
+        raise MeasureError(f"init falls {inits.size} times after the release, once expected")
+    init = float(inits[0])
+    if np.any(crossings(time, wave["init"], level, falling=False) > init):
+        raise MeasureError("init rises again after it falls")
     falls = crossings(time, wave["clkpin"], level, falling=True)
     edges = falls[(falls > release) & (falls + delay <= time[-1])]
     enough(edges, steady_holds + 1, "held samples after the release")
+    later = np.nonzero(edges > init)[0]
+    if later.size < steady_holds + 1:
+        raise MeasureError(f"{later.size} held samples after init falls, at least {steady_holds + 1} needed")
+    run = edges[-1] + delay - init
+    if run < least_run:
+        raise MeasureError(f"last held sample {run * 1e9:.1f} ns after init falls, at least "
+                           f"{least_run * 1e9:g} ns needed for a steady value")
     held = at(time, wave["vout"], edges + delay)
+    common = at(time, wave["vocm"], edges + delay)
     last = held[-steady_holds:]
     steady = float(np.mean(last))
     if np.ptp(last) > band / 2:
         raise MeasureError(f"last {steady_holds} held samples spread {np.ptp(last) * 1e3:.3f} mV, "
                            f"over {band * 1e3 / 2:g} mV: no steady value")
+    drift = float(np.max(np.abs(np.diff(common[-steady_holds:]))))
+    if drift > most_drift:
+        raise MeasureError(f"output common mode still moves {drift * 1e3:.3f} mV a cycle at the end of the "
+                           f"run, over {most_drift * 1e3:g} mV: no steady value")
     if abs(steady) < least_steady:
         raise MeasureError(f"steady value {steady * 1e3:.3f} mV within {least_steady * 1e3:g} mV of the "
                            "init level: the bench must hold a larger input")
     outside = np.nonzero(np.abs(held - steady) > band)[0]
     first = int(outside[-1] + 1) if outside.size else 0
-    return Startup(release, edges, held, steady, first)
+    return Startup(release, init, edges, held, common, steady, drift, first, int(later[0]))

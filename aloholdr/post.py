@@ -5,8 +5,9 @@
 
     python3 -m aloholdr.post function|function_tt|settle|startup [--data FILE ...]
 
-The files hold the columns time clkpin pd vin vout, and the figures go to
-stdout as 'name = number' lines, nothing else. The data default to
+The files hold the columns time clkpin pd vin vout, and for startup also
+vocm (output common mode less vcm) and init. The figures go to stdout as
+'name = number' lines, nothing else. The data default to
 $SIGNOFF_DIR/wave.txt, and a relative --data path is taken inside
 $SIGNOFF_DIR when that is set. vdd comes from --vdd, else SIGNOFF_VDD, else
 the clock's top. Any problem is a message on stderr and exit code 2.
@@ -21,6 +22,7 @@ from aloholdr import measure, waveform
 
 
 COLUMNS      = ("clkpin", "pd", "vin", "vout")
+EXTRA        = {"startup": ("vocm", "init")}
 DEFAULT_DATA = "wave.txt"
 
 
@@ -59,12 +61,17 @@ def startup(waves, options):
     results = [measure.startup(wave, options.vdd) for wave in waves]
     rows = []
     for number, result in enumerate(results, start=1):
-        rows += [(number, edge * 1e9, held * 1e3, (held - result.steady) * 1e3)
-                 for edge, held in zip(result.edges, result.held)]
-    table(options, ("file", "edge_ns", "held_mv", "from_steady_mv"), rows)
-    times = [result.time * 1e9 for result in results]
-    figures = {"time_ns": max(times)}
-    figures.update({f"time_ns_{number}": value for number, value in enumerate(times, start=1)})
+        rows += [(number, (edge - result.init) * 1e9, held * 1e3, (held - result.steady) * 1e3, common * 1e3)
+                 for edge, held, common in zip(result.edges, result.held, result.common)]
+    table(options, ("file", "since_init_ns", "held_mv", "from_steady_mv", "common_mv"), rows)
+    figures = {"time_ns": max(result.time * 1e9 for result in results),
+               "first_error_mv": max(abs(result.first_error) * 1e3 for result in results),
+               "first_common_mv": max(abs(result.first_common) * 1e3 for result in results),
+               "drift_mv": max(result.drift * 1e3 for result in results)}
+    for number, result in enumerate(results, start=1):
+        figures[f"time_ns_{number}"] = result.time * 1e9
+        figures[f"first_error_mv_{number}"] = result.first_error * 1e3
+        figures[f"first_common_mv_{number}"] = result.first_common * 1e3
     return figures
 
 
@@ -131,7 +138,7 @@ def main(argv=None):
     try:
         paths = data_files(options)
         options.vdd = supply(options)
-        waves = [waveform.read(path, COLUMNS) for path in paths]
+        waves = [waveform.read(path, COLUMNS + EXTRA.get(options.post, ())) for path in paths]
         figures = POSTS[options.post](waves, options)
     except (UsageError, waveform.WaveformError, measure.MeasureError, OSError) as error:
         print(f"post {options.post}: {error}", file=sys.stderr)

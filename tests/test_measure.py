@@ -23,6 +23,7 @@ PERIOD  = 50e-9
 FREQ    = 20e6 * 7 / 16
 RELEASE = 5e-9        # pd falls; rises at 50, 100, 150 ns release init
 NAMES   = ("clkpin", "pd", "vin", "vout")
+STARTUP = NAMES + ("vocm", "init")
 
 
 def clock(time, holds, low=LOW, high=HIGH):
@@ -134,17 +135,22 @@ def settle_case(steps, before=None):
     return wave(holds, vin, held, start + 2 * PERIOD + 5e-9)
 
 
-STEADY = 0.25
+STEADY       = 0.25
+COMMON       = 12e-3      # held output common mode from vcm
+TRACK_COMMON = 0.3        # common mode in track, far from any held value
 
 
-def startup_case(deviations, release=52e-9, count=12):
+def startup_case(deviations, release=52e-9, count=12, commons=None, init=None):
     """Holds every 50 ns from 25 ns; vout 0 until the held sample whose deviation list starts.
 
     deviations maps a hold edge in ns to vout - STEADY there; later holds
-    not listed sit at STEADY, earlier ones at 0.
+    not listed sit at STEADY, earlier ones at 0. commons maps a hold edge in
+    ns to the output common mode held there, COMMON elsewhere. init falls at
+    the second rising clock edge after the release, or at init when given.
     """
     holds = regular_holds(count)
     first = min(deviations)
+    commons = commons or {}
 
     def held(k, since):
         edge = round(holds[k][0] * 1e9)
@@ -153,6 +159,14 @@ def startup_case(deviations, release=52e-9, count=12):
         return np.full_like(since, STEADY + deviations.get(edge, 0.0))
 
     data = wave(holds, lambda time: np.full_like(time, STEADY), held, count * PERIOD + 5e-9, release=release)
+    time = data["time"]
+    data["vocm"] = np.full_like(time, TRACK_COMMON)
+    for fall, rise in holds:
+        inside = (time >= fall) & (time < rise)
+        data["vocm"][inside] = commons.get(round(fall * 1e9), COMMON)
+    if init is None:
+        init = [rise for _, rise in holds if rise > release][1]
+    data["init"] = power_down(time, [init])
     return data
 
 
@@ -453,3 +467,54 @@ def test_startup_fails_unless_pd_falls_once():
         measure.startup(dict(data, pd=power_down(data["time"], [52e-9, 300e-9], rises=[200e-9])))
     with pytest.raises(measure.MeasureError, match="rises again"):
         measure.startup(dict(data, pd=power_down(data["time"], [52e-9], rises=[400e-9])))
+
+
+def test_startup_first_sample_after_init():
+    # init falls at 150 ns, so the 175 ns hold is the first after it
+    data = startup_case({125: 4e-3, 175: 1.5e-3, 225: -0.5e-3})
+    result = measure.startup(data)
+    assert result.init == pytest.approx(150e-9, abs=1e-12)
+    assert result.first_error == pytest.approx(1.5e-3, abs=1e-9)
+
+
+def test_startup_first_sample_follows_init():
+    # init one cycle later makes 225 ns the first sample
+    data = startup_case({125: 4e-3, 175: 1.5e-3, 225: -0.5e-3}, init=200e-9)
+    assert measure.startup(data).first_error == pytest.approx(-0.5e-3, abs=1e-9)
+
+
+@pytest.mark.parametrize("common", [31e-3, -47e-3])
+def test_startup_first_common_mode(common):
+    data = startup_case({175: 0.0}, commons={125: 0.2, 175: common, 225: common / 2})
+    result = measure.startup(data)
+    assert result.first_common == pytest.approx(common, abs=1e-9)
+    assert result.common[result.after + 1] == pytest.approx(common / 2, abs=1e-9)
+
+
+def test_startup_common_mode_drift_at_the_end():
+    # steps of 0.4 and 0.9 mV over the last three samples
+    data = startup_case({175: 0.0}, commons={475: 10.7e-3, 525: 11.1e-3, 575: 12e-3})
+    assert measure.startup(data).drift == pytest.approx(0.9e-3, abs=1e-9)
+
+
+@pytest.mark.parametrize("commons", [{475: 9e-3, 525: 10.5e-3}, {525: 13.2e-3, 575: 12e-3}])
+def test_startup_fails_while_common_mode_moves(commons):
+    with pytest.raises(measure.MeasureError, match="still moves"):
+        measure.startup(startup_case({175: 0.0}, commons=commons))
+
+
+def test_startup_fails_on_a_short_run():
+    # eight holds end 247 ns after init, nine end 297 ns after
+    assert measure.startup(startup_case({175: 0.0}, count=9)).first_error == 0.0
+    with pytest.raises(measure.MeasureError, match="247.0 ns after init falls"):
+        measure.startup(startup_case({175: 0.0}, count=8))
+
+
+def test_startup_fails_unless_init_falls_once():
+    data = startup_case({175: 0.0})
+    with pytest.raises(measure.MeasureError, match="init falls 0 times"):
+        measure.startup(dict(data, init=np.full_like(data["time"], HIGH)))
+    with pytest.raises(measure.MeasureError, match="init falls 0 times"):
+        measure.startup(dict(data, init=power_down(data["time"], [40e-9])))
+    with pytest.raises(measure.MeasureError, match="init rises again"):
+        measure.startup(dict(data, init=power_down(data["time"], [150e-9], rises=[300e-9])))

@@ -10,10 +10,13 @@ import numpy as np
 import pytest
 
 from aloholdr import post
-from test_measure import ERRORS, settle_case, sine_case, staircase_case, startup_case, write
+from test_measure import ERRORS, STARTUP, settle_case, sine_case, staircase_case, startup_case, write
 
 
 ROOT = Path(__file__).resolve().parents[1]
+
+NAMES_WITHOUT_COMMON = tuple(name for name in STARTUP if name != "vocm")
+NAMES_WITHOUT_INIT   = tuple(name for name in STARTUP if name != "init")
 
 
 @pytest.fixture(autouse=True)
@@ -73,28 +76,55 @@ def test_settle(tmp_path, capsys):
 
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
 def test_startup_worst_of_files(tmp_path, capsys, order):
-    cases = [startup_case({175: 5e-3, 225: 0.0}), startup_case({275: 3e-3, 325: 0.0}, release=60e-9)]
+    cases = [startup_case({175: 5e-3, 225: 0.0}, commons={175: -21e-3}),
+             startup_case({175: -2e-3, 275: 3e-3, 325: 0.0}, release=60e-9, commons={175: 35e-3})]
     times = [225 + 22 - 52, 325 + 22 - 60]
-    paths = [write(tmp_path / f"wave_{k + 1}.txt", cases[index]) for k, index in enumerate(order)]
+    errors = [5.0, -2.0]
+    commons = [-21.0, 35.0]
+    paths = [write(tmp_path / f"wave_{k + 1}.txt", cases[index], STARTUP) for k, index in enumerate(order)]
     arguments = ["startup", "--table", str(tmp_path / "t.txt")]
     for path in paths:
         arguments += ["--data", str(path)]
     assert post.main(arguments) == 0
     found = figures(capsys.readouterr().out)
     assert found["time_ns"] == pytest.approx(max(times), abs=1e-6)
-    assert found["time_ns_1"] == pytest.approx(times[order[0]], abs=1e-6)
-    assert found["time_ns_2"] == pytest.approx(times[order[1]], abs=1e-6)
+    assert found["first_error_mv"] == pytest.approx(5.0, abs=1e-6)
+    assert found["first_common_mv"] == pytest.approx(35.0, abs=1e-6)
+    assert found["drift_mv"] == pytest.approx(0.0, abs=1e-6)
+    for k, index in enumerate(order, start=1):
+        assert found[f"time_ns_{k}"] == pytest.approx(times[index], abs=1e-6)
+        assert found[f"first_error_mv_{k}"] == pytest.approx(errors[index], abs=1e-6)
+        assert found[f"first_common_mv_{k}"] == pytest.approx(commons[index], abs=1e-6)
+
+
+def test_startup_table_holds_the_common_mode(tmp_path, capsys):
+    path = write(tmp_path / "wave_1.txt", startup_case({175: 0.0}, commons={175: 40e-3, 225: 20e-3}), STARTUP)
+    assert post.main(["startup", "--data", str(path), "--table", str(tmp_path / "t.txt")]) == 0
+    capsys.readouterr()
+    lines = (tmp_path / "t.txt").read_text().splitlines()
+    assert lines[0].split()[1:] == ["file", "since_init_ns", "held_mv", "from_steady_mv", "common_mv"]
+    rows = {round(float(line.split()[2])): float(line.split()[5]) for line in lines[1:]}
+    assert rows[25] == pytest.approx(40.0) and rows[75] == pytest.approx(20.0) and rows[125] == pytest.approx(12.0)
 
 
 def test_startup_fails_when_one_file_fails(tmp_path, capsys):
-    good = write(tmp_path / "wave_1.txt", startup_case({175: 0.0}))
+    good = write(tmp_path / "wave_1.txt", startup_case({175: 0.0}), STARTUP)
     bad = startup_case({175: 0.0})
     bad["vout"] = bad["vout"] * 0.01
-    bad = write(tmp_path / "wave_2.txt", bad)
+    bad = write(tmp_path / "wave_2.txt", bad, STARTUP)
     assert post.main(["startup", "--data", str(good), "--data", str(bad)]) == 2
     captured = capsys.readouterr()
     assert captured.out == ""
     assert "init level" in captured.err
+
+
+def test_startup_needs_the_common_mode_and_init(tmp_path, capsys):
+    data = startup_case({175: 0.0})
+    for names, missing in ((NAMES_WITHOUT_COMMON, "vocm"), (NAMES_WITHOUT_INIT, "init")):
+        path = write(tmp_path / "wave_1.txt", data, names)
+        assert post.main(["startup", "--data", str(path)]) == 2
+        captured = capsys.readouterr()
+        assert captured.out == "" and f"no column {missing}" in captured.err
 
 
 # ------------------------------------------------------------------------------
@@ -110,8 +140,8 @@ def test_data_defaults_to_signoff_dir(tmp_path, capsys, monkeypatch):
 
 
 def test_relative_data_inside_signoff_dir(tmp_path, capsys, monkeypatch):
-    write(tmp_path / "wave_1.txt", startup_case({175: 0.0}))
-    write(tmp_path / "wave_2.txt", startup_case({225: 0.0}))
+    write(tmp_path / "wave_1.txt", startup_case({175: 0.0}), STARTUP)
+    write(tmp_path / "wave_2.txt", startup_case({225: 0.0}), STARTUP)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert post.main(["startup", "--data", "wave_1.txt", "--data", "wave_2.txt"]) == 0
     assert figures(capsys.readouterr().out)["time_ns"] == pytest.approx(225 + 22 - 52, abs=1e-6)
