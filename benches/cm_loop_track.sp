@@ -16,6 +16,17 @@
 * summing node at vcm, which is negligible.
 
 * ------------------------------------------------------------------------------
+* Charge division
+* ------------------------------------------------------------------------------
+* A charge put on vctl moves the output common mode by 1/(2 Cc) in hold and
+* by 1/(2 Cc + 2 Cr) in track, while the loop holds vctl. Their ratio is
+* what one refresh leaves of a common-mode error, 0.5 for Cr equal to Cc,
+* and any capacitance on vctl that moved with the outputs would raise it.
+* It is read at 100 kHz, where the Cc fixtures carry 1% of the current and
+* the loop gain is high.
+iinject  0        vctl     dc 0 ac 0
+
+* ------------------------------------------------------------------------------
 * Analysis
 * ------------------------------------------------------------------------------
 * Run 1 injects a common-mode voltage, run 2 a common-mode current, both
@@ -23,9 +34,11 @@
 * broken at a node with loading on both sides.
 .control
 set num_threads=1
-save vdd outp outn otap oton vcm vprobep#branch vproben#branch xcore.p1 xcore.p1e xcore.p2
+save vdd outp outn otap oton vcm vctl vprobep#branch vproben#branch xcore.p1 xcore.p1e xcore.p2
 alter vclk_g_b dc = 0
 op
+let supply_v = v(vdd)
+set supply = "$&supply_v"
 let cm_error = (v(outp) + v(outn))/2 - v(vcm)
 let cm_error_mv = cm_error*1000
 print cm_error_mv
@@ -67,6 +80,40 @@ else
     let phase_margin_deg = 180 + phase_at_unity
     let unity_gain_mhz = unity_gain_hz/1e6
     print phase_margin_deg unity_gain_mhz
+  end
+end
+
+* charge on vctl, track then hold
+alter @iprobep[acmag] = 0
+alter @iproben[acmag] = 0
+alter @iinject[acmag] = 1
+ac lin 1 100k 100k
+let moved_track = mag((v(outp) + v(outn))/2)
+let held_track  = mag(v(vctl))/moved_track
+
+alter vclk_g_b dc = $supply
+op
+let cm_error_hold = (v(outp) + v(outn))/2 - v(vcm)
+let half_hold = v(vdd)/2
+if v(xcore.p2) < half_hold or v(xcore.p1) > half_hold or v(xcore.p1e) > half_hold
+  set not_hold
+end
+if abs(cm_error_hold) > 0.05
+  set cm_off
+end
+ac lin 1 100k 100k
+let moved_hold = mag((v(outp) + v(outn))/2)
+let held_hold  = mag(v(vctl))/moved_hold
+if $?not_track or $?not_hold
+  echo "cm_loop_track: clkgen is not in track and then in hold, halving withheld"
+else
+  if $?cm_off
+    echo "cm_loop_track: output common mode is more than 50 mV off vcm, halving withheld"
+  else
+    let halving_ratio = ac3.moved_track/moved_hold
+    let vctl_share_track = ac3.held_track
+    let vctl_share_hold = held_hold
+    print halving_ratio vctl_share_track vctl_share_hold
   end
 end
 .endc
