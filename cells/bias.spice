@@ -2,9 +2,10 @@
 * bias.spice  Bias distribution from iref, with power-down switches
 * ==============================================================================
 * iref is 20 uA sunk by the macro. The PMOS master and the PMOS cascode gate
-* run at four times iref, so that vbp and vcp settle some 10 ns after iref. Well junctions of the isolated replicas
-* are capacitors to vdd, as in the OTA. Every branch below holds an off nfet_01v8
-* or pfet_01v8 in power-down, and every bias line is pulled to its off rail.
+* run at four times iref, so that vbp and vcp settle some 20 ns after iref.
+* Well junctions of the isolated replicas are capacitors to vdd, as in the
+* OTA. Every branch below holds an off nfet_01v8 or pfet_01v8 in power-down,
+* and every bias line is pulled to its off rail.
 
 .subckt bias vdd vss iref vcm pd_a pd_a_b init_b vbn vbp vt vcn1 vcn2 vcp vbcm servo
 
@@ -62,17 +63,17 @@ cw4   rc    vdd   12f                                                           
 * ------------------------------------------------------------------------------
 * Servo slew boost while init is high
 * ------------------------------------------------------------------------------
-* The servo output starts at vss and slews on about 40 uA at slow, because
+* The servo output starts at vss and slews on about 20 uA at slow, because
 * vs2 sits only 0.12 V above vt while stage 1 is off. A follower pulls it
-* fast to the clamp level, iref times a resistor, about 0.1 V below its
-* steady value at slow and 0.25 V at fast, and the servo takes it from
-* there. The follower matches the diode above the resistor, so it leaves
-* the servo at the clamp level and is off above it. It stops when init
-* falls, with its gate at vss.
+* fast to the clamp level, about 0.55 V across a resistor, 0.17 V (slow) to
+* 0.3 V (fast) under its steady value, and the servo takes it from there.
+* The follower matches the diode above the resistor, so it leaves the servo
+* at the clamp level and is off above it. It stops when init falls, with
+* its gate at vss.
 xb1   bs    vbp    vdd  vdd  sky130_fd_pr__pfet_01v8 w=10.67 l=0.5 nf=2 ad=1.55 as=3.1 pd=11.3 ps=22.6 $ 40 uA, charges the gates in 3 ns
 xb2   bg    init_b bs   vdd  sky130_fd_pr__pfet_01v8 w=4   l=0.15 ad=1.16 as=1.16 pd=8.6 ps=8.6  $ on while init is high
 xb3   bg    bg     br   vss  sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.2 as=2.3 pd=9 ps=18   $ diode, as the follower; lvt for headroom at slow
-xr5   br    vss    vss       sky130_fd_pr__res_high_po_1p41 l=64                                 $ 15.2 kohm, clamp level 0.61 V
+xr5   br    vss    vss       sky130_fd_pr__res_high_po_1p41 l=64                                 $ 15.2 kohm, clamp level about 0.55 V
 xb4   bd    bg     servo vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.2 as=2.3 pd=9 ps=18   $ follower, 1 mA from vss, 40 uA at the level
 xb7   bd    pd_a   vdd  vdd  sky130_fd_pr__pfet_01v8 w=8   l=0.15 nf=2 ad=1.2 as=2.3 pd=9 ps=18   $ series power-down switch, the follower is lvt
 xb5   bg    init_b vss  vss  sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6  $ follower off after init
