@@ -108,6 +108,34 @@ no sampling capacitor and Cr adds to the sense capacitance, so the unity
 gain is higher and the margin lower than in hold. The track loop keeps at
 least 66.5 degrees (fast) at every corner and crossing.
 
+The same bench prints halving_ratio, the part of a common-mode error that
+one refresh leaves. A current into vctl at 100 kHz moves the output common
+mode by 1/(2 Cc) in hold and by 1/(2 Cc + 2 Cr) in track while the loop
+holds vctl, and the ratio of the two is the charge division, 0.5 for Cr
+equal to Cc. It also prints how far vctl moves with the output common mode
+in each configuration (vctl_share_track, vctl_share_hold). The bench
+benches/cm_step.sp shows the same in a transient of the macro: vcm steps up
+by 30 mV in a track phase, and each ratio is the common-mode move of one
+cycle over that of the cycle before, read 22 ns after the hold edges. The
+figures below come from ``signoff sim crossings/aloholdr_rc.toml BENCH
+--corner CORNER`` on commit ca05940, one run each, with the amplifier
+extracted. Its track margins differ from the table above, which ran with
+the Cr switches of commit 722760f.
+
+======  ============  ========  ==========  ==============  ==========
+Corner  Track margin  Charge    vctl share  cm_step ratios  cm_step
+                      division  in track    1 to 4          mean ratio
+======  ============  ========  ==========  ==============  ==========
+tt      69.3 deg      0.466     0.00068     0.500 to 0.500  0.500
+slow    75.5 deg      0.470     0.00065     0.502 to 0.502  0.502
+fast    70.5 deg      0.461     0.00073     0.500 to 0.500  0.500
+======  ============  ========  ==========  ==============  ==========
+
+The charge division read 0.473 at slow on the cells of d5cbbe1 too, whose
+refresh reached about half its step in a phase at slow (doc/failures.rst,
+note 22), so the division alone does not show the loop's rate. cm_step
+does, because it runs the switches in their own phases.
+
 4. Results
 ----------
 

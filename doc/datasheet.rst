@@ -105,9 +105,42 @@ release flops with clk OR pd, so no flop toggles in power-down and the
 release makes no clock edge. init falls at the second rising clk edge after
 pd falls, 50 to 100 ns after release, and the clock is enabled at that edge.
 While init is high, the sampler's init switches hold both outputs near vcm
-as the bias starts, so that Cc leaves init with close to its steady charge.
-The first held sample after release is within 2 mV of steady state at most
-147.9 ns after pd falls (section 6).
+as the bias starts, and the CMFB's init switch ties vctl to vbcm, so that Cc
+leaves init with its steady charge. The gated clock stays at the track
+level through init, so Cr shares that charge and the first hold carries
+whatever error Cc has. Everything must therefore settle before init falls,
+which is 41 ns after iref at the worst release phase.
+
+The PMOS master and the PMOS cascode gate run at four times iref, which
+brings vbp and vcp within a few millivolts some 20 ns after iref at slow.
+The level servo starts at vss and its pair sees only 0.12 V of error at slow
+while stage 1 is off, so while init is high an lvt follower in the bias
+block pulls the servo output up to a clamp level, iref through a resistor
+below a matched diode. The level, about 0.55 V, lies 0.17 V (slow) to 0.3 V
+(fast) under the servo's steady value, so the servo finishes on its own with
+the follower nearly off, and the follower is off once init falls. The
+replica that sets vbcm holds its tail drain at the replica of vt, where the
+servo holds vs2, so vbcm is the tail gate voltage that balances the stage-2
+loads. After init, each refresh of Cr halves what is left of a common-mode
+error.
+
+The start-up bench holds a 0.49 V differential input and releases pd at
+three clock phases. Each run lasts about 300 ns after init falls, and the
+mean of its last three held samples is the reference. Its figures on commit
+ca05940 are listed below, from ``signoff sim signoff/aloholdr.toml startup
+--corner CORNER``, one run each, with the amplifier extracted.
+
+======  ================  =======================  =================
+Corner  Release to first  First sample after init  Its common mode
+        within 2 mV       from reference           from vcm
+======  ================  =======================  =================
+tt      145.9 ns          0.007 mV                 13.1 mV
+slow    145.9 ns          0.024 mV                 16.3 mV
+fast    145.9 ns          0.028 mV                 15.3 mV
+======  ================  =======================  =================
+
+The held common mode settles 11 mV (slow), 15 mV (tt) and 21 mV (fast)
+above vcm in that bench.
 
 5. Offset trim and tester procedure
 -----------------------------------

@@ -262,3 +262,46 @@ the figures of the review itself, and a fix names the run of its own.
      - benches/cm_loop_track.sp measures it in track.
      - ``make crossings`` at the three corners and every crossing
        (doc/crossings.rst).
+
+4. Review of the whole macro
+----------------------------
+
+The plan for the whole macro, the common-mode start-up and the noise row
+was reviewed against the landed design, with two probe runs of the start-up
+bench at slow. The start-up findings, their fixes and their cover are
+listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - At slow, with pd falling at 104.1 ns and iref at 114.1 ns, the servo
+       output was at 0.35 V of 0.74 V when init fell at 155.1 ns, the
+       outputs left init at 1.09 V, and the first hold held a common mode of
+       1.18 V (outp 1.43 V against 1.36 V) and missed its final value by
+       4.70 mV. The CMFB cannot refresh Cr before the first hold.
+     - serious
+     - vbp and vcp masters at four times iref. An lvt follower pulls the
+       servo output to a clamp level below its steady value while init is
+       high. Sampler init switches with lvt PMOS. A CMFB replica with its
+       drain held at the replica of vt. Notes 23 to 25 of doc/failures.rst.
+     - startup bench at 0.49 V and every release phase, with the rows
+       startup_first_sample (2 mV) and startup_common_mode (50 mV) at
+       every corner; startup.time_ns.
+   * - W2
+     - The output common mode fell by 7 to 17% a cycle, so a settled
+       reference would take microseconds of transient.
+     - serious
+     - Cr switches that conduct near vcm at slow and -40 C, with lvt PMOS
+       on the plate side (note 22 of doc/failures.rst). The start-up
+       reference is the end of a run of about 300 ns after init, and fails
+       while the common mode moves by more than 1 mV a cycle.
+     - cm_loop_track (halving_ratio, the charge division) and cm_step (the
+       ratio a cycle after a vcm step), outside CI (doc/crossings.rst);
+       the startup bench's common-mode table and drift_mv.

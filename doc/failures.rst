@@ -238,3 +238,59 @@ the held charge at six levels in a short transient of thctl, clkgen and the
 core, and the model scales the plate difference by its linear part
 (sample_gain), while the offset and the even and odd parts join the static
 polynomial.
+
+22. Common-mode refresh at half strength at slow
+------------------------------------------------
+
+A start-up probe at slow on d5cbbe1, with a 0.49 V input and the nodes of
+Cr saved (the schematic core, ``--schematic``), held an output common mode
+that fell by only 20 to 25% a cycle. In the first hold, Cr's bottom plates
+went from 1.14 V to 1.02 V in 25 ns against vcm at 0.9 V, so the refresh
+took about half its step. A DC sweep of one Cr switch, a 0.5 um
+nfet_01v8 beside a 1 um pfet_01v8, gave 0.2 to 0.9 Mohm between 0.85 and
+1.0 V at slow and -40 C, where neither device conducts. The charge
+division that cm_loop_track now prints read 0.47 at slow on the cells of
+d5cbbe1, and vctl moved by less than 0.1% of the output common mode, so no
+capacitance moving with vctl slowed the loop. Each plate-side switch is now a 2 um nfet_01v8 with
+a 2 um pfet_01v8_lvt (12.8 kohm or less from 0.5 to 1.4 V at slow), and
+each vctl-side switch a 2 um nfet_01v8 with a 1 um pfet_01v8_lvt sized to
+cancel its channel charge. cm_step then gave a ratio of 0.50 a cycle at
+every corner.
+
+23. Bias and servo still starting when init fell
+------------------------------------------------
+
+The probe of note 22, on the extracted core, saved the bias lines and the
+servo output. With pd falling at 104.1 ns and iref at 114.1 ns, vbp
+settled at about 160 ns, because the PMOS master drew 20 uA through about
+1 pF of load gates, and vcp likewise. The servo output then slewed at about
+15 mV/ns, because vs2 sits only 0.12 V above vt while stage 1 is off, so
+the degenerated servo pair steers some 20 uA into 1.5 pF. It was at 0.24 V
+of its 0.74 V when init fell at 155.1 ns. The vbp and vcp masters now run
+at four times iref, and while init is high an lvt follower pulls the servo
+output to a clamp level, iref through 15.2 kohm below a matched diode,
+about 0.1 V under its steady value at slow and 0.25 V at fast. In the same
+probe the servo output was then within 3 mV of its steady value when init
+fell.
+
+24. Outputs held off vcm by the init switches
+---------------------------------------------
+
+In the probe of note 23 the outputs left init at 1.07 V, since the
+sampler's init switches measured 3.3 to 5 kohm between 0.9 and 1.0 V at
+slow and -40 C and the stage-2 loads pushed against them. With pfet_01v8_lvt
+in place of the pfet_01v8, the switches measure 0.41 kohm or less from 0.5
+to 1.4 V at slow, and the outputs left init within 4 mV of vcm.
+
+25. CMFB replica read below the tail gate
+-----------------------------------------
+
+With bias and servo settled at init, the probe still held the first output
+common mode 33 to 42 mV from vcm at tt and slow. The diode-connected replica
+of the stage-2 tail ran with its drain at vbcm, near 0.75 V, while the tail
+drain sits at vs2, 0.2 V, so vbcm read 11 to 13 mV below the tail gate
+voltage the loop settles at. The tail gate, about 0.5 pF on vctl, carries
+that difference onto Cc when init releases vctl, and the steady common mode
+carries it too. The replica now holds its drain at the replica of vt
+through an lvt cascode from vcn2, in the tail's finger width, and vbcm
+reads 1.5 mV (slow) and 0.5 mV (tt) below the tail gate.
