@@ -74,7 +74,7 @@ xb1   bs    vbp    vdd  vdd  sky130_fd_pr__pfet_01v8 w=10.67 l=0.5 nf=2 ad=1.55 
 xb2   bg    init_b bs   vdd  sky130_fd_pr__pfet_01v8 w=4   l=0.15 ad=1.16 as=1.16 pd=8.6 ps=8.6  $ on while init is high
 xb3   bg    bg     br   vss  sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.2 as=2.3 pd=9 ps=18   $ diode, as the follower; lvt for headroom at slow
 xr5   br    vss    vss       sky130_fd_pr__res_high_po_1p41 l=64                                 $ 15.2 kohm, clamp level about 0.55 V
-xb4   bd    bg     servo vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.2 as=2.3 pd=9 ps=18   $ follower, 1 mA from vss, 40 uA at the level
+xb4   bd    bg     servo vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.2 as=2.3 pd=9 ps=18   $ follower, hard from vss, the diode's current at the level
 xb7   bd    pd_a   vdd  vdd  sky130_fd_pr__pfet_01v8 w=8   l=0.15 nf=2 ad=1.2 as=2.3 pd=9 ps=18   $ series power-down switch, the follower is lvt
 xb5   bg    init_b vss  vss  sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6  $ follower off after init
 xb6   bg    pd_a   vss  vss  sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6  $ follower off in power-down

@@ -62,8 +62,9 @@ xp4   outp  p1_b  outn vdd  sky130_fd_pr__pfet_01v8     w=20 l=0.15 nf=4  ad=5.0
 * ------------------------------------------------------------------------------
 * four of each, because a weaker switch lets the stage-2 loads pull both
 * outputs high while bias starts at slow, and Cc then leaves init with that
-* error. The PMOS are lvt: at slow and -40 C a pfet_01v8 beside the NMOS
-* gave 3 to 5 kohm between 0.9 and 1.0 V, the lvt pair about 0.4 kohm.
+* error. The PMOS are lvt: at slow and -40 C the four pairs gave 3.3 to 5
+* kohm between 0.9 and 1.0 V with pfet_01v8, and 0.41 kohm or less from 0.5
+* to 1.4 V with pfet_01v8_lvt.
 xn5p  outp  init   vcm  vss sky130_fd_pr__nfet_01v8 w=8  l=0.15 ad=2.3 as=2.3 pd=17 ps=17        $ holds outputs near vcm as bias starts
 xn5pb outp  init   vcm  vss sky130_fd_pr__nfet_01v8 w=8  l=0.15 ad=2.3 as=2.3 pd=17 ps=17
 xn5pc outp  init   vcm  vss sky130_fd_pr__nfet_01v8 w=8  l=0.15 ad=2.3 as=2.3 pd=17 ps=17
