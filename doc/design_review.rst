@@ -266,11 +266,11 @@ the figures of the review itself, and a fix names the run of its own.
 4. Review of the whole macro
 ----------------------------
 
-The plan for drawing the remaining blocks, mending the common-mode start-up
-and meeting the noise row was reviewed against the landed design. The
-start-up case came from two probe runs of the startup bench at slow, the
-others from reading. W4, W6 and W7 concern the drawing of sampler, bias,
-clkgen and the macro, which has not started, and are not listed yet.
+The plan for the whole macro, the common-mode start-up and the noise row
+was reviewed against the landed design, with two probe runs of the start-up
+bench at slow and the rest by reading. W4, W6 and W7 concern the drawing of
+sampler, bias, clkgen and the macro, which has not started, and are not
+listed yet.
 
 .. list-table::
    :header-rows: 1
@@ -281,6 +281,31 @@ clkgen and the macro, which has not started, and are not listed yet.
      - Severity
      - Fix
      - Covered by
+   * - W1
+     - At slow, with pd falling at 104.1 ns and iref at 114.1 ns, the servo
+       output was at 0.35 V of 0.74 V when init fell at 155.1 ns, the
+       outputs left init at 1.09 V, and the first hold held a common mode of
+       1.18 V (outp 1.43 V against 1.36 V) and missed its final value by
+       4.70 mV. The CMFB cannot refresh Cr before the first hold.
+     - serious
+     - vbp and vcp masters at four times iref. An lvt follower pulls the
+       servo output to a clamp level below its steady value while init is
+       high. Sampler init switches with lvt PMOS. A CMFB replica with its
+       drain held at the replica of vt. Notes 24 to 26 of doc/failures.rst.
+     - startup bench at 0.49 V and every release phase, with the rows
+       startup_first_sample (2 mV) and startup_common_mode (50 mV) at
+       every corner; startup.time_ns.
+   * - W2
+     - The output common mode fell by 7 to 17% a cycle, so a settled
+       reference would take microseconds of transient.
+     - serious
+     - Cr switches that conduct near vcm at slow and -40 C, with lvt PMOS
+       on the plate side (note 23 of doc/failures.rst). The start-up
+       reference is the end of a run of about 300 ns after init, and fails
+       while the common mode moves by more than 1 mV a cycle.
+     - cm_loop_track (halving_ratio, the charge division) and cm_step (the
+       ratio a cycle after a vcm step), outside CI (doc/crossings.rst);
+       the startup bench's common-mode table and drift_mv.
    * - W3
      - Extracting sampler, clkgen and bias finger by finger makes each
        transient about 1.5 times dearer, and with the new configurations
