@@ -31,7 +31,7 @@ set wr_vecnames
 option numdgt=9
 save clk pd inp_src inn_src outp outn vcm_src xdut.init
 
-tran 20p 505n 0 20p
+tran 20p 505n 0 500p
 let clkpin = v(clk)
 let vin    = v(inp_src) - v(inn_src)
 let vout   = v(outp) - v(outn)
@@ -41,7 +41,7 @@ wrdata wave_1.txt clkpin pd vin vout vocm init
 
 alterparam trelease = 106.1n
 reset
-tran 20p 505n 0 20p
+tran 20p 505n 0 500p
 let clkpin = v(clk)
 let vin    = v(inp_src) - v(inn_src)
 let vout   = v(outp) - v(outn)
@@ -51,7 +51,7 @@ wrdata wave_2.txt clkpin pd vin vout vocm init
 
 alterparam trelease = 129.1n
 reset
-tran 20p 505n 0 20p
+tran 20p 505n 0 500p
 let clkpin = v(clk)
 let vin    = v(inp_src) - v(inn_src)
 let vout   = v(outp) - v(outn)

@@ -2,20 +2,20 @@
 * trim.sp  Trim search bench body, unity-gain hold at common mode
 * ==============================================================================
 * Body for python3 -m aloholdr.trim, which puts the header and cells above it
-* and drives the transient. Reads fall 22 ns after the hold edges from the
-* one after the fifth rising clk edge past the pd release (285.1 ns), one
-* code per clock cycle, up to nine reads. The first reads wait two cycles
-* past start-up, as a tester would, so that the repeat of the first read
-* compares settled values.
+* and drives the transient. pd falls at 5 ns and init at the second rising
+* clk edge, 60 ns. Reads fall 22 ns after the hold edges from 135.1 ns, the
+* second hold after init, one code per clock cycle, nine reads in all, so
+* the run ends at 560 ns. The first read waits one cycle past the first
+* held sample, so that its repeat at the end compares settled values.
 
 .include $ROOT/cells/aloholdr.spice
 
-.param period=50n edge=0.2n clk_delay=10n pd_release=50n
+.param period=50n edge=0.2n clk_delay=10n pd_release=5n
 
 * ------------------------------------------------------------------------------
 * Read timing
 * ------------------------------------------------------------------------------
-.csparam trim_first_edge={clk_delay + period/2 + edge/2 + 5*period}
+.csparam trim_first_edge={clk_delay + period/2 + edge/2 + 2*period}
 .csparam trim_period={period}
 
 * ------------------------------------------------------------------------------
@@ -50,5 +50,7 @@ xloadn   vcm_src  outn     sky130_fd_pr__cap_mim_m3_1 w=15.81 l=15.81   $ next s
 xdut     vdd vss inp inn outp outn vcm iref clk pd trim4 trim3 trim2 trim1 trim0 aloholdr
 
 .save v(outp) v(outn) v(clk) v(pd)
-.tran 10p 720n
+* Max step 500 ps, the largest that kept the typical figures within a
+* tenth of their margins (doc/transient_steps.rst)
+.tran 10p 560n 0 500p
 .end

@@ -63,7 +63,18 @@ model        held_error_mv       20 ps      0.312      former     170.4      0.1
 model        held_error_mv       100 ps     0.436      0.124      121.4      taken
 model        held_error_mv       200 ps     0.039      0.274      127.8      fails
 model        held_error_mv       500 ps     0.434      0.122      118.1
+startup      first_error_mv      20 ps      0.0071     former     529.9      0.20
+startup      first_error_mv      100 ps     0.0023     0.0048     122.0
+startup      first_error_mv      200 ps     0.0079     0.0008     78.9
+startup      first_error_mv      500 ps     0.0083     0.0012     53.6       taken
 ===========  ==================  =========  =========  =========  =========  ==========
+
+The startup bench was studied on commit df8944c, after its common-mode
+mend, with the OTA's hold load and the rest of the core as in the other
+runs. Its other figures held too: time_ns read 145.9 ns at every step
+(tolerance 5.4 ns), and first_common_mv moved from 13.15 mV by at most
+0.40 mV (tolerance 3.7 mV). Three other runs shared the machine during the
+20 ps run, which leaves its user time as it is but not its wall time.
 
 The trim ranges moved by at most 0.004 mV at every step tried, against a
 tolerance of 0.29 mV. The trim bench's former step was the default of its
