@@ -24,6 +24,8 @@ vinn     inn_src  vcm_src  -0.245
 * ------------------------------------------------------------------------------
 * Analysis
 * ------------------------------------------------------------------------------
+* The maximum step, 500 ps, is the largest at which a typical run kept its
+* figures within a tenth of the rows' margins (doc/transient_steps.rst).
 .control
 set num_threads=1
 set wr_singlescale
