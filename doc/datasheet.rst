@@ -154,10 +154,23 @@ strips of about 19 kohm, so the weights are binary by construction. The
 transfer of four mismatch samples at typical is plotted below. In the
 sign-off run the full code of 15 steps moved the output by 17.58 to
 18.90 mV at typical, and the largest step was at most 1.12 times
-the mean step. The step shrinks with the first stage's gain, to
-0.83 mV a code at slow in the model bench of section 9, so the range
-there is about 12.5 mV. The trim rows are set at typical only, where
-the tester trims.
+the mean step. The step follows the first stage's gain, so the range moves with the
+corner. The trim bench run at the other corners on the same ten fixed-seed mismatch
+samples (``signoff sim signoff/aloholdr.toml trim --corner slow`` and
+``--corner fast`` on commit ce97331, amplifier extracted) gave the figures
+below. The trim rows are set at typical only, where the tester trims, and
+judge neither of these corners.
+
+======  ====================  ====================  ===================
+Corner  Full positive code    Full negative code    Offset after trim
+======  ====================  ====================  ===================
+slow    11.48 to 12.89 mV     11.62 to 12.91 mV     0.10 to 0.89 mV
+fast    23.76 to 25.09 mV     24.06 to 24.93 mV     0.13 to 1.49 mV
+======  ====================  ====================  ===================
+
+The offset before trim spread from -8.38 to 7.86 mV at slow and from
+-4.05 to 3.86 mV at fast, so every sample found its code inside the range
+at both corners.
 
 .. image:: trim_transfer.png
    :width: 480
