@@ -1,12 +1,13 @@
 # ==============================================================================
-# spectrum.py  Coherent test tones and spurious-free dynamic range
+# spectrum.py  Coherent test tones, SFDR and SNDR
 # ==============================================================================
-"""Coherent tone bins and SFDR of held samples.
+"""Coherent tone bins, SFDR, SNDR and tone amplitude of held samples.
 
 A coherent record holds an odd whole number of tone periods, coprime with the
 record length, so every sample falls at its own phase and no window is
-needed. SFDR is the fundamental's power over the largest other bin, DC
-excluded, in dB.
+needed. The fundamental is the largest bin, DC excluded. SFDR is its power
+over the largest other bin, SNDR its power over the sum of all other bins,
+both in dB.
 """
 
 import math
@@ -14,7 +15,7 @@ import math
 import numpy as np
 
 
-LEAST_SAMPLES = 16        # shortest record for sfdr_db
+LEAST_SAMPLES = 16        # shortest record
 LEAST_TONE    = 1e-9      # tone amplitude, share of the peak sample
 
 
@@ -39,18 +40,20 @@ def coherent_bin(samples, near_fraction):
 
 
 # ------------------------------------------------------------------------------
-# SFDR
+# Power spectrum
 # ------------------------------------------------------------------------------
 
-def sfdr_db(values):
-    """Fundamental over the largest other non-DC bin of a coherent record, dB."""
+def power_bins(values):
+    """One-sided mean-square power of bins 1 to N/2 and the fundamental's index in it.
+
+    Index i is bin i + 1. The Nyquist bin of an even record has no mirror.
+    """
     values = np.asarray(values, dtype=float)
     if values.ndim != 1 or values.size < LEAST_SAMPLES:
         raise ValueError(f"need a record of at least {LEAST_SAMPLES} samples, got shape {values.shape}")
     if not np.all(np.isfinite(values)):
         raise ValueError("record holds non-finite values")
 
-    # one-sided mean-square power; the Nyquist bin of an even record has no mirror
     power = np.abs(np.fft.rfft(values)) ** 2 / values.size ** 2
     power[1:(values.size + 1) // 2] *= 2.0
     power = power[1:]
@@ -58,9 +61,39 @@ def sfdr_db(values):
     fundamental = int(np.argmax(power))
     if math.sqrt(2.0 * power[fundamental]) <= LEAST_TONE * float(np.max(np.abs(values))):
         raise ValueError("record holds no tone")
+    return power, fundamental
 
-    spurs = np.delete(power, fundamental)
-    spur = float(np.max(spurs))
-    if spur == 0.0:
-        return math.inf
-    return 10.0 * math.log10(power[fundamental] / spur)
+
+def ratio_db(signal, rest):
+    return math.inf if rest == 0.0 else 10.0 * math.log10(signal / rest)
+
+
+# ------------------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------------------
+
+def sfdr_db(values):
+    """Fundamental over the largest other non-DC bin of a coherent record, dB."""
+    power, fundamental = power_bins(values)
+    return ratio_db(power[fundamental], float(np.max(np.delete(power, fundamental))))
+
+
+def sndr_db(values):
+    """Fundamental over the sum of every other non-DC bin of a coherent record, dB."""
+    power, fundamental = power_bins(values)
+    return ratio_db(power[fundamental], float(np.sum(np.delete(power, fundamental))))
+
+
+def tone(values):
+    """(bin, peak amplitude) of the fundamental, a bin below Nyquist."""
+    power, fundamental = power_bins(values)
+    return fundamental + 1, math.sqrt(2.0 * power[fundamental])
+
+
+def largest_spur(values):
+    """(bin, dB below the fundamental) of the largest other non-DC bin."""
+    power, fundamental = power_bins(values)
+    rest = power.copy()
+    rest[fundamental] = -1.0
+    spur = int(np.argmax(rest))
+    return spur + 1, ratio_db(power[fundamental], float(power[spur]))

@@ -1,5 +1,5 @@
 # ==============================================================================
-# test_spectrum.py  Tests of the coherent bin and SFDR
+# test_spectrum.py  Tests of the coherent bin, SFDR and SNDR
 # ==============================================================================
 
 import math
@@ -101,3 +101,69 @@ def test_pure_tone_is_far_above_limit():
 def test_bad_records_fail(values):
     with pytest.raises(ValueError):
         spectrum.sfdr_db(values)
+
+
+# ------------------------------------------------------------------------------
+# SNDR
+# ------------------------------------------------------------------------------
+
+def test_one_spur_gives_sndr_equal_to_sfdr():
+    values = record([(TONE, FULL, 0.3), (200, SPUR, 1.1)])
+    assert spectrum.sndr_db(values) == pytest.approx(60.0, abs=0.01)
+    assert spectrum.sfdr_db(values) == pytest.approx(60.0, abs=0.01)
+
+
+@pytest.mark.parametrize("first, second", [(SPUR, 2 * SPUR), (2 * SPUR, SPUR)])
+def test_sndr_adds_every_spur_in_either_order(first, second):
+    # 0.5 V tone over spurs of 0.5 and 1 mV: 20 log(0.5 / sqrt(0.5^2 + 1^2) mV)
+    values = record([(TONE, FULL, 0.0), (100, first, 0.2), (507, second, 0.9)])
+    assert spectrum.sndr_db(values) == pytest.approx(53.01, abs=0.01)
+    assert spectrum.sfdr_db(values) == pytest.approx(53.98, abs=0.01)
+
+
+def test_sndr_of_white_noise():
+    # seeded noise of 0.25 mV rms against a 0.5 V tone of 0.354 V rms: 63.0 dB
+    noise = np.random.default_rng(7).normal(0.0, 0.25e-3, 4096)
+    values = record([(2047, FULL, 0.4)], samples=4096) + noise
+    assert spectrum.sndr_db(values) == pytest.approx(63.01, abs=0.3)
+    assert spectrum.sfdr_db(values) > spectrum.sndr_db(values) + 20
+
+
+def test_sndr_ignores_dc():
+    assert spectrum.sndr_db(record([(TONE, FULL, 0.0), (3, SPUR, 0.0)], offset=0.3)) == pytest.approx(60.0, abs=0.01)
+
+
+def test_nyquist_spur_counts_in_sndr():
+    n = np.arange(SAMPLES)
+    values = record([(TONE, FULL, 0.0)]) + SPUR * (-1.0) ** n
+    assert spectrum.sndr_db(values) == pytest.approx(60.0 - 10 * math.log10(2), abs=0.01)
+
+
+@pytest.mark.parametrize("values", [
+    record([(7, FULL, 0.0)], samples=15),
+    np.where(np.arange(SAMPLES) == 5, np.nan, record([(TONE, FULL, 0.0)])),
+    np.full(SAMPLES, 0.9),
+    np.ones((32, 32)),
+    ["0.1"] * 8 + ["x"] * 24,
+])
+def test_bad_records_fail_in_sndr(values):
+    with pytest.raises(ValueError):
+        spectrum.sndr_db(values)
+
+
+# ------------------------------------------------------------------------------
+# Tone and largest spur
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("amplitude", [FULL, FULL / 2])
+def test_tone_amplitude(amplitude):
+    tone, found = spectrum.tone(record([(31, amplitude, 1.3), (29, SPUR, 0.0)], samples=64))
+    assert tone == 31
+    assert found == pytest.approx(amplitude, rel=1e-9)
+
+
+@pytest.mark.parametrize("low, high, expected", [(SPUR, SPUR / 2, 29), (SPUR / 2, SPUR, 2)])
+def test_largest_spur_whichever_is_larger(low, high, expected):
+    spur, below = spectrum.largest_spur(record([(31, FULL, 0.0), (29, low, 0.0), (2, high, 0.0)], samples=64))
+    assert spur == expected
+    assert below == pytest.approx(60.0, abs=0.01)
