@@ -33,8 +33,9 @@ class CharacteriseError(Exception):
 
 FULL_SCALE   = 0.5          # differential full scale, input and output, V
 SOURCE_OHM   = 50.0         # input source resistance, the specification's
-MID_RAIL     = 0.9          # input level of the track step, V
+MID_RAIL     = 0.9          # input level of the track step's printed figures, V
 INPUT_RANGE  = (0.65, 1.15) # one side's input over the full scale, V
+TRACK_LEVELS = tuple(round(0.60 + 0.05 * k, 2) for k in range(13))   # track steps, V, as model_sampler.sp
 PROBE        = 10e-6        # switch resistance probe current, A
 BETA_AT      = 1e6          # feedback factor read here, far above the fixtures
 TRIM_CODE    = 15           # trim codes +15 and -15
@@ -597,15 +598,38 @@ def hold_bench(setting):
             "trim_step_v": step}
 
 
-def sampler_bench(setting):
-    """Switch table, p1e switch resistance, sampling capacitor and plate parasitic.
+def step_file(level):
+    return f"model_step_{level:.2f}.txt"
 
-    c_s_f is the sampling capacitor instance's own value. c_p_f is the rest
-    of the capacitance that the track step charges: its time constant over
-    50 ohm + R_TG + R_p1e at mid-rail, less c_s_f.
+
+def plate_table(levels, taus, rtg, r_p1e, c_s, source=SOURCE_OHM):
+    """Plate parasitic against input level, as (V, F) rows.
+
+    C_p(v) = tau(v) / (R_source + R_TG(v) + R_p1e) - C_s, where tau(v) is
+    the track step's time constant at level v.
+    """
+    levels, taus = np.asarray(levels, float), np.asarray(taus, float)
+    switch_levels = np.array([row[0] for row in rtg])
+    if levels[0] < switch_levels[0] - 1e-9 or levels[-1] > switch_levels[-1] + 1e-9:
+        raise CharacteriseError(f"track steps {levels[0]:.3f} to {levels[-1]:.3f} V outside the switch table")
+    series = source + np.interp(levels, switch_levels, [row[1] for row in rtg]) + r_p1e
+    plate = taus / series - c_s
+    if np.any(plate < 0):
+        level = float(levels[np.argmin(plate)])
+        raise CharacteriseError(f"track time constant at {level:.3f} V over its series resistance leaves "
+                                f"{np.min(plate) * 1e15:.4g} fF beside the {c_s * 1e15:.4g} fF sampling capacitor")
+    return [(float(level), float(value)) for level, value in zip(levels, plate)]
+
+
+def sampler_bench(setting):
+    """Switch table, p1e switch resistance, sampling capacitor and plate parasitic table.
+
+    c_s_f is the sampling capacitor instance's own value. The plate
+    parasitic at each level is the rest of the capacitance that a small
+    track step at that level charges (plate_table).
     """
     deck = write_deck(setting, SAMPLER_BODY, "model_sampler")
-    outputs = ("model_switch_p.txt", "model_switch_n.txt", "model_step.txt")
+    outputs = ("model_switch_p.txt", "model_switch_n.txt") + tuple(step_file(level) for level in TRACK_LEVELS)
     text = run_deck(deck, outputs)
     sides, summing = {}, []
     for side in "pn":
@@ -618,15 +642,17 @@ def sampler_bench(setting):
     c_s = float(np.mean([capacitance[name] for name in CAP_NAMES]))
     if not c_s > 0:
         raise CharacteriseError(f"{deck.name}: sampling capacitor {c_s:.4g} F")
-    step = data(Path(setting.folder, "model_step.txt"), ("source", "held"))
-    tau = track_tau(step["scale"], step["source"], step["held"], TRACK_STEP)
-    levels = np.array([row[0] for row in rtg])
-    series = SOURCE_OHM + float(np.interp(MID_RAIL, levels, [row[1] for row in rtg])) + r_p1e
-    c_p = tau / series - c_s
-    if not c_p > 0:
-        raise CharacteriseError(f"{deck.name}: track time constant {tau * 1e12:.4g} ps over {series:.4g} ohm "
-                                f"leaves {c_p * 1e15:.4g} fF beside the {c_s * 1e15:.4g} fF sampling capacitor")
-    return {"rtg": rtg, "r_p1e_ohm": r_p1e, "c_s_f": c_s, "c_p_f": c_p, "track_tau_s": tau}
+    taus = []
+    for level in TRACK_LEVELS:
+        step = data(Path(setting.folder, step_file(level)), ("source", "held"))
+        taus.append(track_tau(step["scale"], step["source"], step["held"], TRACK_STEP))
+    try:
+        cp = plate_table(TRACK_LEVELS, taus, rtg, r_p1e, c_s)
+    except CharacteriseError as error:
+        raise CharacteriseError(f"{deck.name}: {error}") from None
+    tau = float(np.interp(MID_RAIL, TRACK_LEVELS, taus))
+    c_p = float(np.interp(MID_RAIL, TRACK_LEVELS, [row[1] for row in cp]))
+    return {"rtg": rtg, "r_p1e_ohm": r_p1e, "c_s_f": c_s, "cp": cp, "c_p_f": c_p, "track_tau_s": tau}
 
 
 def sample_bench(setting, beta):

@@ -7,8 +7,9 @@
 
 build() verilates the model with its bench into a folder. run_steps() and
 run_sine() write a stimulus file, run the executable and read outp - outn at
-the asked times. The parameter file holds one 'name value' line a parameter
-and one 'rtg volts ohms' line a row of the input switch table, in SI units.
+the asked times. The parameter file holds one 'name value' line a parameter,
+one 'rtg volts ohms' line a row of the input switch table and one 'cp volts
+farads' line a row of the plate parasitic table, in SI units.
 Times are in seconds and voltages in volts. Trim is the signed code, -15 to
 +15, with trim[4] set for a negative code.
 """
@@ -45,9 +46,9 @@ RESULT     = "result.txt"
 
 NAMES = ("a0", "beta", "ugf_hz", "phase_margin_deg", "slew_v_per_s", "offset_v", "trim_step_v",
          "poly2_per_v", "poly3_per_v2", "aperture_s", "sample_gain", "r_source_ohm", "r_p1e_ohm",
-         "c_s_f", "c_p_f")
+         "c_s_f")
 
-MIN_ROWS      = 5         # rtg table
+MIN_ROWS      = 5         # each table
 MAX_ROWS      = 50
 TRIM_LIMIT    = 15        # largest code magnitude
 SETTLE_CYCLES = 3         # hold edges skipped after init falls in run_sine
@@ -67,7 +68,6 @@ RANGES = {
     "r_source_ohm":     (0.0, math.inf, True,  False),
     "r_p1e_ohm":        (0.0, math.inf, True,  False),
     "c_s_f":            (0.0, math.inf, False, False),
-    "c_p_f":            (0.0, math.inf, True,  False),
 }
 
 
@@ -100,8 +100,19 @@ def ascending_pairs(points, label, names, form):
     return pairs
 
 
-def check(values, rtg):
-    """Checked copies of the parameters and the rtg rows."""
+def table_rows(rows, name, unit, positive):
+    """Checked (volts, value) rows of one table, values positive or not negative."""
+    checked = ascending_pairs(rows, f"{name} row", ("voltage", "value"), f"(volts, {unit})")
+    for index, (_, value) in enumerate(checked):
+        if value < 0.0 or (positive and value == 0.0):
+            raise ModelError(f"{name} row {index}: {value!r} {unit} {'not positive' if positive else 'negative'}")
+    if not MIN_ROWS <= len(checked) <= MAX_ROWS:
+        raise ModelError(f"{len(checked)} {name} rows, {MIN_ROWS} to {MAX_ROWS} needed")
+    return checked
+
+
+def check(values, rtg, cp):
+    """Checked copies of the parameters, the rtg rows and the cp rows."""
     if not isinstance(values, dict):
         raise ModelError(f"parameters must be a dict, got {type(values).__name__}")
     unknown = sorted(set(values) - set(NAMES))
@@ -120,22 +131,17 @@ def check(values, rtg):
             raise ModelError(f"{name} = {value!r} outside {'[' if least_in else '('}{least:g}, "
                              f"{most:g}{']' if most_in else ')'}")
 
-    rows = ascending_pairs(rtg, "rtg row", ("voltage", "resistance"), "(volts, ohms)")
-    for index, (_, resistance) in enumerate(rows):
-        if resistance <= 0.0:
-            raise ModelError(f"rtg row {index}: resistance {resistance!r} not positive")
-    if not MIN_ROWS <= len(rows) <= MAX_ROWS:
-        raise ModelError(f"{len(rows)} rtg rows, {MIN_ROWS} to {MAX_ROWS} needed")
-    return checked, rows
+    return checked, table_rows(rtg, "rtg", "ohms", True), table_rows(cp, "cp", "farads", False)
 
 
-def write_params(path, values, rtg):
+def write_params(path, values, rtg, cp):
     """Write the parameter file after checking every entry."""
-    checked, rows = check(values, rtg)
+    checked, resistances, capacitances = check(values, rtg, cp)
     width = max(map(len, NAMES))
     lines = ["# Aloholdr model parameters, SI units"]
     lines += [f"{name:<{width}}  {checked[name]!r}" for name in NAMES]
-    lines += [f"{'rtg':<{width}}  {voltage!r}  {resistance!r}" for voltage, resistance in rows]
+    lines += [f"{'rtg':<{width}}  {voltage!r}  {value!r}" for voltage, value in resistances]
+    lines += [f"{'cp':<{width}}  {voltage!r}  {value!r}" for voltage, value in capacitances]
     Path(path).write_text("\n".join(lines) + "\n")
 
 
@@ -149,24 +155,24 @@ def number(token, where):
 
 
 def read_params(path):
-    """The parameters and rtg rows of a parameter file, as (dict, list)."""
+    """The parameters, rtg rows and cp rows of a parameter file, as (dict, list, list)."""
     path = Path(path)
     try:
         text = path.read_text()
     except (OSError, UnicodeDecodeError) as error:
         raise ModelError(f"{path}: {error}") from error
 
-    values, rtg = {}, []
+    values, tables = {}, {"rtg": [], "cp": []}
     for line_number, line in enumerate(text.splitlines(), 1):
         where = f"{path}:{line_number}"
         fields = line.split("#", 1)[0].split()
         if not fields:
             continue
         name = fields[0]
-        if name == "rtg":
+        if name in tables:
             if len(fields) != 3:
-                raise ModelError(f"{where}: rtg needs a voltage and a resistance")
-            rtg.append((number(fields[1], where), number(fields[2], where)))
+                raise ModelError(f"{where}: {name} needs a voltage and a value")
+            tables[name].append((number(fields[1], where), number(fields[2], where)))
             continue
         if name not in NAMES:
             raise ModelError(f"{where}: unknown name {name!r}")
@@ -175,7 +181,7 @@ def read_params(path):
         if len(fields) != 2:
             raise ModelError(f"{where}: {name} needs one number")
         values[name] = number(fields[1], where)
-    return check(values, rtg)
+    return check(values, tables["rtg"], tables["cp"])
 
 
 # ------------------------------------------------------------------------------
@@ -321,23 +327,28 @@ def run_steps(executable, params_path, clock, inp, inn, reads, folder, vcm=0.9, 
     return run(executable, params_path, clock, inputs, reads, folder, vcm, trim)
 
 
+def count(value, what, least):
+    if isinstance(value, bool) or not isinstance(value, (int, np.integer)) or value < least:
+        raise ModelError(f"{what} {value!r} is not an integer of at least {least}")
+    return int(value)
+
+
 def run_sine(executable, params_path, clock, amplitude_v, frequency_hz, samples, folder,
-             delay_after_hold_s=22e-9, vcm=0.9, trim=0):
+             delay_after_hold_s=22e-9, vcm=0.9, trim=0, skip=SETTLE_CYCLES):
     """samples held values of a differential sine, amplitude_v peak, about vcm.
 
     The held value is read delay_after_hold_s after each hold edge, from the
-    first hold edge after init falls plus SETTLE_CYCLES.
+    first hold edge after init falls plus skip.
     """
     amplitude, frequency = finite(amplitude_v, "amplitude_v"), finite(frequency_hz, "frequency_hz")
     delay = finite(delay_after_hold_s, "delay_after_hold_s")
     if frequency <= 0.0:
         raise ModelError(f"frequency_hz {frequency!r} not positive")
-    if isinstance(samples, bool) or not isinstance(samples, (int, np.integer)) or samples < 1:
-        raise ModelError(f"samples {samples!r} is not a positive integer")
+    samples, skip = count(samples, "samples", 1), count(skip, "skip", 0)
     clock.check()
     if not 0.0 < delay < clock.period_s:
         raise ModelError(f"delay_after_hold_s {delay!r} outside (0, period)")
-    reads = [edge + delay for edge in clock.first_hold_edges(int(samples), SETTLE_CYCLES)]
+    reads = [edge + delay for edge in clock.first_hold_edges(samples, skip)]
     values = run(executable, params_path, clock, [f"sine {amplitude!r} {frequency!r}"],
                  reads, folder, vcm, trim)
     return np.array(values)

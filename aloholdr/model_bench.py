@@ -186,9 +186,8 @@ def parameters(hold, sampler, sample, static, charge, delay):
         "r_source_ohm":     characterise.SOURCE_OHM,
         "r_p1e_ohm":        sampler["r_p1e_ohm"],
         "c_s_f":            sampler["c_s_f"],
-        "c_p_f":            sampler["c_p_f"],
     }
-    return values, sampler["rtg"]
+    return values, sampler["rtg"], sampler["cp"]
 
 
 def bench(setting, clock):
@@ -208,9 +207,9 @@ def bench(setting, clock):
     # terms are fitted against that scaled v_held and leave no linear term
     charge = sample["charge"]
     static = characterise.static_terms(hold["transfer"], hold["beta"], charge, charge.gain)
-    values, rtg = parameters(hold, sampler, sample, static, charge, delay)
+    values, rtg, cp = parameters(hold, sampler, sample, static, charge, delay)
     params = setting.folder / "model_params.txt"
-    model.write_params(params, values, rtg)
+    model.write_params(params, values, rtg, cp)
     timing = model.Clock(period_s=PERIOD, delay_s=CLOCK_DELAY, edge_s=EDGE, pd_release_s=RELEASE)
     inp, inn = model_inputs()
     modelled = model.run_steps(executable, params, timing, inp, inn, reads(), setting.folder / "model_steps_run",
@@ -226,6 +225,7 @@ def bench(setting, clock):
     clock.mark("model sine run")
 
     low, high = characterise.table_span(rtg)
+    plate_low, plate_high = characterise.table_span(cp)
     transfer = hold["transfer"]
     figures = {
         "held_error_mv":    error * 1e3,
@@ -245,7 +245,9 @@ def bench(setting, clock):
         "r_tg_max_ohm":     high,
         "r_p1e_ohm":        values["r_p1e_ohm"],
         "c_s_pf":           values["c_s_f"] * 1e12,
-        "c_p_pf":           values["c_p_f"] * 1e12,
+        "c_p_pf":           sampler["c_p_f"] * 1e12,
+        "c_p_min_pf":       plate_low * 1e12,
+        "c_p_max_pf":       plate_high * 1e12,
         "track_tau_ps":     sampler["track_tau_s"] * 1e12,
         "held_rise_mv":     held[0] * 1e3,
         "held_fall_mv":     held[1] * 1e3,
@@ -255,7 +257,7 @@ def bench(setting, clock):
     }
     summary = {"transfer": transfer, "static": static, "charge": charge, "levels": sample["levels"],
                "charges": sample["charges"], "aperture_spread_s": spread,
-               "worst": ("rise", "fall")[worst]}
+               "worst": ("rise", "fall")[worst], "executable": executable, "params": params}
     return figures, summary
 
 

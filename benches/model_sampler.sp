@@ -4,9 +4,10 @@
 * Body for python3 -m aloholdr.model_bench. The sampler alone tracks with
 * its phases as DC levels, which is fine for this block bench and never done
 * inside the macro. The resistance sweep and the small step follow
-* benches/sampler_track.sp.
+* benches/sampler_track.sp, with the step repeated at each input level.
 
 .param vcm_level = 0.9
+.param level     = 0.9
 
 * ------------------------------------------------------------------------------
 * Supplies and reference
@@ -31,10 +32,10 @@ vinit_b  init_b   0   {vdd}
 * ------------------------------------------------------------------------------
 * Inputs through 50 ohm
 * ------------------------------------------------------------------------------
-* A 10 mV step per side at 1 ns with a 20 ps edge, differential, from
-* mid-rail
-vinp     inp_src  0   dc {vcm_level} pwl(0 {vcm_level} 1n {vcm_level} 1.02n {vcm_level + 0.01})
-vinn     inn_src  0   dc {vcm_level} pwl(0 {vcm_level} 1n {vcm_level} 1.02n {vcm_level - 0.01})
+* A 5 mV step per side at 1 ns with a 20 ps edge, differential, both sides
+* from the same level, so that the currents into vcm cancel
+vinp     inp_src  0   dc {level} pwl(0 {level} 1n {level} 1.02n {level + 0.005})
+vinn     inn_src  0   dc {level} pwl(0 {level} 1n {level} 1.02n {level - 0.005})
 rinp     inp_src  inp 50
 rinn     inn_src  inn 50
 
@@ -91,15 +92,21 @@ let sampling_cap_n = @c.xsampler.xcsn.c1[capacitance]
 print sampling_cap_p sampling_cap_n
 
 * ------------------------------------------------------------------------------
-* Step from mid-rail
+* Step at each input level
 * ------------------------------------------------------------------------------
-alter ibpp dc = 0
-alter ibpn dc = 0
-alter isump dc = 0
-alter isumn dc = 0
-save v(inp_src) v(inn_src) v(xsampler.bpp) v(xsampler.bpn) v(sump) v(sumn)
-tran 1p 6n 0 2p
-let source = v(inp_src) - v(inn_src)
-let held   = v(xsampler.bpp) - v(sump) - v(xsampler.bpn) + v(sumn)
-wrdata model_step.txt source held
+* The levels are aloholdr.characterise's TRACK_LEVELS. reset reads the
+* circuit again, so the probe currents are zeroed after it.
+foreach input 0.60 0.65 0.70 0.75 0.80 0.85 0.90 0.95 1.00 1.05 1.10 1.15 1.20
+  alterparam level = $input
+  reset
+  alter ibpp dc = 0
+  alter ibpn dc = 0
+  alter isump dc = 0
+  alter isumn dc = 0
+  save v(inp_src) v(inn_src) v(xsampler.bpp) v(xsampler.bpn) v(sump) v(sumn)
+  tran 1p 6n 0 2p
+  let source = v(inp_src) - v(inn_src)
+  let held   = v(xsampler.bpp) - v(sump) - v(xsampler.bpn) + v(sumn)
+  wrdata model_step_{$input}.txt source held
+end
 .endc

@@ -36,13 +36,15 @@ module aloholdr (
   // Parameters
   // ----------------------------------------------------------------------------
 
-  localparam int MIN_ROWS = 5;       // rtg table
+  localparam int MIN_ROWS = 5;       // each table
   localparam int MAX_ROWS = 50;
+  localparam int RTG      = 0;       // input switch resistance table
+  localparam int CP       = 1;       // plate parasitic table
 
   string names[$] = '{"a0", "beta", "ugf_hz", "phase_margin_deg", "slew_v_per_s",
                       "offset_v", "trim_step_v", "poly2_per_v", "poly3_per_v2",
-                      "aperture_s", "sample_gain", "r_source_ohm", "r_p1e_ohm", "c_s_f",
-                      "c_p_f"};
+                      "aperture_s", "sample_gain", "r_source_ohm", "r_p1e_ohm", "c_s_f"};
+  string tables[2] = '{"rtg", "cp"};
 
   real a0;                           // open-loop DC gain
   real beta;                         // feedback factor in hold
@@ -58,11 +60,11 @@ module aloholdr (
   real r_source_ohm;                 // source resistance
   real r_p1e_ohm;                    // summing-node switch
   real c_s_f;                        // sampling capacitor
-  real c_p_f;                        // bottom-plate parasitic
 
-  real rtg_voltage [MAX_ROWS];       // input voltage, ascending
-  real rtg_ohm     [MAX_ROWS];       // input switch resistance
-  int  rtg_rows = 0;
+  // input switch resistance (rtg, ohm) and plate parasitic (cp, F) tables
+  real table_voltage [2][MAX_ROWS];  // input voltage, ascending
+  real table_value   [2][MAX_ROWS];
+  int  table_rows    [2] = '{0, 0};
 
   string parameter_path;
 
@@ -75,15 +77,21 @@ module aloholdr (
     return 1'b0;
   endfunction
 
+  function automatic int table_index(string name);
+    foreach (tables[i]) if (tables[i] == name) return i;
+    return -1;
+  endfunction
+
   task automatic read_parameters();
     real     given [string];
     string   line;
     tokens_t tokens;
     int      fd;
     int      number = 0;
+    int      kind;
+    int      rows;
     real     value;
     real     voltage;
-    real     resistance;
 
     if (!$value$plusargs("params=%s", parameter_path))
       $fatal(1, "aloholdr: no parameter file, give +params=PATH");
@@ -94,18 +102,22 @@ module aloholdr (
       number++;
       tokens = split(line);
       if (tokens.size() == 0) continue;
-      if (tokens[0] == "rtg") begin
-        if (tokens.size() != 3 || !to_real(tokens[1], voltage) || !to_real(tokens[2], resistance))
-          stop($sformatf("line %0d: rtg needs a voltage and a resistance", number));
-        if (rtg_rows == MAX_ROWS)
-          stop($sformatf("line %0d: more than %0d rtg rows", number, MAX_ROWS));
-        if (rtg_rows > 0 && voltage <= rtg_voltage[rtg_rows - 1])
-          stop($sformatf("line %0d: rtg voltages not ascending", number));
-        if (resistance <= 0.0)
+      kind = table_index(tokens[0]);
+      if (kind >= 0) begin
+        rows = table_rows[kind];
+        if (tokens.size() != 3 || !to_real(tokens[1], voltage) || !to_real(tokens[2], value))
+          stop($sformatf("line %0d: %s needs a voltage and a value", number, tokens[0]));
+        if (rows == MAX_ROWS)
+          stop($sformatf("line %0d: more than %0d %s rows", number, MAX_ROWS, tokens[0]));
+        if (rows > 0 && voltage <= table_voltage[kind][rows - 1])
+          stop($sformatf("line %0d: %s voltages not ascending", number, tokens[0]));
+        if (kind == RTG && value <= 0.0)
           stop($sformatf("line %0d: rtg resistance not positive", number));
-        rtg_voltage[rtg_rows] = voltage;
-        rtg_ohm[rtg_rows]     = resistance;
-        rtg_rows++;
+        if (kind == CP && value < 0.0)
+          stop($sformatf("line %0d: cp capacitance negative", number));
+        table_voltage[kind][rows] = voltage;
+        table_value[kind][rows]   = value;
+        table_rows[kind]          = rows + 1;
       end else begin
         if (!known(tokens[0]))
           stop($sformatf("line %0d: unknown name %s", number, tokens[0]));
@@ -120,8 +132,9 @@ module aloholdr (
 
     foreach (names[i])
       if (!given.exists(names[i])) stop($sformatf("%s missing", names[i]));
-    if (rtg_rows < MIN_ROWS)
-      stop($sformatf("%0d rtg rows, at least %0d needed", rtg_rows, MIN_ROWS));
+    foreach (tables[i])
+      if (table_rows[i] < MIN_ROWS)
+        stop($sformatf("%0d %s rows, at least %0d needed", table_rows[i], tables[i], MIN_ROWS));
 
     a0               = given["a0"];
     beta             = given["beta"];
@@ -137,7 +150,6 @@ module aloholdr (
     r_source_ohm     = given["r_source_ohm"];
     r_p1e_ohm        = given["r_p1e_ohm"];
     c_s_f            = given["c_s_f"];
-    c_p_f            = given["c_p_f"];
 
     if (a0 <= 0.0)                                     stop("a0 not positive");
     if (beta <= 0.0 || beta > 1.0)                     stop("beta outside (0, 1]");
@@ -148,7 +160,7 @@ module aloholdr (
     if (aperture_s < 0.0)                              stop("aperture_s negative");
     if (sample_gain <= 0.0 || sample_gain >= 2.0)      stop("sample_gain outside (0, 2)");
     if (r_source_ohm < 0.0 || r_p1e_ohm < 0.0)         stop("negative resistance");
-    if (c_s_f <= 0.0 || c_p_f < 0.0)                   stop("c_s_f not positive or c_p_f negative");
+    if (c_s_f <= 0.0)                                  stop("c_s_f not positive");
   endtask
 
   // ----------------------------------------------------------------------------
@@ -199,19 +211,24 @@ module aloholdr (
   // ----------------------------------------------------------------------------
   // Track
   // ----------------------------------------------------------------------------
-  // tau = (R_source + R_TG(v) + R_p1e)(C_s + C_p), R_TG against the side's input
+  // tau = (R_source + R_TG(v) + R_p1e)(C_s + C_p(v)), both tables against the
+  // side's input
 
-  function automatic real switch_resistance(real voltage);
-    if (voltage <= rtg_voltage[0]) return rtg_ohm[0];
-    for (int i = 1; i < rtg_rows; i++)
-      if (voltage <= rtg_voltage[i])
-        return rtg_ohm[i - 1] + (rtg_ohm[i] - rtg_ohm[i - 1])
-               * (voltage - rtg_voltage[i - 1]) / (rtg_voltage[i] - rtg_voltage[i - 1]);
-    return rtg_ohm[rtg_rows - 1];
+  // table value at voltage, linear between rows, held beyond the ends
+  function automatic real lookup(int kind, real voltage);
+    int rows;
+    rows = table_rows[kind];
+    if (voltage <= table_voltage[kind][0]) return table_value[kind][0];
+    for (int i = 1; i < rows; i++)
+      if (voltage <= table_voltage[kind][i])
+        return table_value[kind][i - 1] + (table_value[kind][i] - table_value[kind][i - 1])
+               * (voltage - table_voltage[kind][i - 1])
+               / (table_voltage[kind][i] - table_voltage[kind][i - 1]);
+    return table_value[kind][rows - 1];
   endfunction
 
   function automatic real track_tau(real voltage);
-    return (r_source_ohm + switch_resistance(voltage) + r_p1e_ohm) * (c_s_f + c_p_f);
+    return (r_source_ohm + lookup(RTG, voltage) + r_p1e_ohm) * (c_s_f + lookup(CP, voltage));
   endfunction
 
   // Exact RC response over dt to an input ramp from start to finish

@@ -4,10 +4,11 @@
 """python3 scripts/sfdr_terms.py PARAMS [--out build/sfdr_terms]
 
 Reads a model_params.txt that the model bench wrote, and runs the model's
-1024-sample near-Nyquist sine four times: as characterised, with the input
-switch resistance held at the mean of its table, with the static polynomial
-removed, and with both. The SFDR of each goes to stdout. A bad file or a
-failed model run is a message on stderr and exit code 1.
+1024-sample near-Nyquist sine five times: as characterised, with the input
+switch resistance held at the mean of its table, with the plate parasitic
+held at the mean of its table, with the static polynomial removed, and with
+all three. The SFDR of each goes to stdout. A bad file or a failed model run
+is a message on stderr and exit code 1.
 """
 
 import argparse
@@ -29,15 +30,20 @@ NEAR      = 0.5       # share of the sample rate
 AMPLITUDE = 0.5       # V, peak differential
 
 
-def cases(values, rtg):
-    """The four parameter sets, by name."""
-    mean = float(np.mean([resistance for _, resistance in rtg]))
-    flat = [(voltage, mean) for voltage, _ in rtg]
+def flat(rows):
+    """A table with every value at the table's mean."""
+    mean = float(np.mean([value for _, value in rows]))
+    return [(voltage, mean) for voltage, _ in rows]
+
+
+def cases(values, rtg, cp):
+    """The five parameter sets, by name."""
     linear = dict(values, poly2_per_v=0.0, poly3_per_v2=0.0)
-    return {"as characterised":        (values, rtg),
-            "constant R_TG":           (values, flat),
-            "no static polynomial":    (linear, rtg),
-            "constant R_TG, no poly":  (linear, flat)}
+    return {"as characterised":           (values, rtg, cp),
+            "constant R_TG":              (values, flat(rtg), cp),
+            "constant C_p":               (values, rtg, flat(cp)),
+            "no static polynomial":       (linear, rtg, cp),
+            "constant R_TG, C_p, no poly": (linear, flat(rtg), flat(cp))}
 
 
 def main(argv=None):
@@ -46,17 +52,17 @@ def main(argv=None):
     parser.add_argument("--out", type=Path, default=Path("build/sfdr_terms"))
     options = parser.parse_args(argv)
     try:
-        values, rtg = model.read_params(options.params)
+        values, rtg, cp = model.read_params(options.params)
         executable = model.build(options.out / "model")
         clock = model.Clock()
         frequency = spectrum.coherent_bin(SAMPLES, NEAR) / SAMPLES / clock.period_s
-        print(f"{'case':<24}  sfdr_db")
-        for number, (name, (case_values, case_rtg)) in enumerate(cases(values, rtg).items()):
+        print(f"{'case':<28}  sfdr_db")
+        for number, (name, case) in enumerate(cases(values, rtg, cp).items()):
             path = options.out / f"params_{number}.txt"
-            model.write_params(path, case_values, case_rtg)
+            model.write_params(path, *case)
             held = model.run_sine(executable, path, clock, AMPLITUDE, frequency, SAMPLES,
                                   options.out / f"run_{number}")
-            print(f"{name:<24}  {spectrum.sfdr_db(held):7.2f}")
+            print(f"{name:<28}  {spectrum.sfdr_db(held):7.2f}")
     except (model.ModelError, ValueError, OSError) as error:
         print(f"sfdr_terms: {error}", file=sys.stderr)
         return 1

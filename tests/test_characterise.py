@@ -277,6 +277,35 @@ def test_track_tau_faults():
         ch.track_tau(time, source, held, 7e-9)
 
 
+def test_plate_table_of_known_time_constants():
+    # 1 pF sampling capacitor, 25 ohm p1e switch, switch rising from 10 to 110 ohm
+    rtg = [(0.55, 10.0), (0.9, 10.0), (1.25, 110.0)]
+    levels = [0.6, 0.9, 1.2]
+    plate = [0.2e-12, 0.25e-12, 0.35e-12]
+    series = [85.0, 85.0, 50 + 10 + 100 / 0.35 * 0.3 + 25]
+    taus = [r * (1e-12 + c) for r, c in zip(series, plate)]
+    rows = ch.plate_table(levels, taus, rtg, 25.0, 1e-12)
+    assert [row[0] for row in rows] == levels
+    assert [row[1] for row in rows] == pytest.approx(plate, rel=1e-9)
+
+
+def test_plate_table_faults():
+    rtg = [(0.55, 10.0), (0.9, 10.0), (1.25, 110.0)]
+    with pytest.raises(CharacteriseError, match="leaves"):
+        ch.plate_table([0.6, 0.9], [85e-12, 60e-12], rtg, 25.0, 1e-12)
+    with pytest.raises(CharacteriseError, match="outside the switch table"):
+        ch.plate_table([0.5, 0.9], [100e-12, 100e-12], rtg, 25.0, 1e-12)
+
+
+def test_sampler_body_steps_at_the_track_levels():
+    body = (ROOT / ch.SAMPLER_BODY).read_text()
+    line = next(line for line in body.splitlines() if line.strip().startswith("foreach input"))
+    assert tuple(float(word) for word in line.split()[2:]) == ch.TRACK_LEVELS
+    assert ch.TRACK_LEVELS[0] <= ch.INPUT_RANGE[0] and ch.TRACK_LEVELS[-1] >= ch.INPUT_RANGE[1]
+    assert "wrdata model_step_{$input}.txt" in body
+    assert ch.step_file(0.6) == "model_step_0.60.txt"
+
+
 # ------------------------------------------------------------------------------
 # Hold step, clock and held charge
 # ------------------------------------------------------------------------------

@@ -48,12 +48,12 @@ def step_inputs(levels):
     return inp, inn
 
 
-def edited(tmp_path, values=None, rtg=None, name="params.txt"):
-    """The case parameters with values and rtg replaced, written to tmp_path."""
-    base_values, base_rtg = model.read_params(PARAMS)
+def edited(tmp_path, values=None, rtg=None, name="params.txt", cp=None):
+    """The case parameters with values and tables replaced, written to tmp_path."""
+    base_values, base_rtg, base_cp = model.read_params(PARAMS)
     base_values.update(values or {})
     path = tmp_path / name
-    model.write_params(path, base_values, base_rtg if rtg is None else rtg)
+    model.write_params(path, base_values, base_rtg if rtg is None else rtg, base_cp if cp is None else cp)
     return path
 
 
@@ -72,11 +72,12 @@ def case():
 # ------------------------------------------------------------------------------
 
 def test_case_file_reads_back(tmp_path, case):
-    values, rtg = case
+    values, rtg, cp = case
     assert values["a0"] == 630.0 and values["poly3_per_v2"] == -8.0e-3
     assert rtg[2] == (0.9, 110.0) and len(rtg) == 5
-    model.write_params(tmp_path / "again.txt", values, rtg)
-    assert model.read_params(tmp_path / "again.txt") == (values, rtg)
+    assert cp[2] == (0.9, 0.1e-12) and len(cp) == 5
+    model.write_params(tmp_path / "again.txt", values, rtg, cp)
+    assert model.read_params(tmp_path / "again.txt") == (values, rtg, cp)
 
 
 def drop_line(start):
@@ -102,6 +103,11 @@ BAD_FILES = {
     "unsorted rtg":     swap_rtg,
     "rtg field short":  lambda text: text.replace("rtg  0.900  110", "rtg 0.900"),
     "rtg non-positive": lambda text: text.replace("rtg  0.900  110", "rtg 0.900 0"),
+    "short cp":         drop_line("cp   1.150"),
+    "cp field short":   lambda text: text.replace("cp   0.900  0.10e-12", "cp 0.900"),
+    "cp negative":      lambda text: text.replace("cp   0.900  0.10e-12", "cp 0.900 -1e-15"),
+    "cp not ascending": lambda text: text.replace("cp   0.900  0.10e-12", "cp 0.700 0.1e-12"),
+    "old c_p_f line":   lambda text: text + "\nc_p_f 0.1e-12\n",
     "beta above one":   lambda text: text.replace("beta              0.9", "beta 1.1"),
 }
 
@@ -133,19 +139,23 @@ def test_missing_file_fails(tmp_path):
 
 
 @pytest.mark.parametrize("change", [
-    lambda values, rtg: (dict(values, gain_db=56.0), rtg),
-    lambda values, rtg: ({k: v for k, v in values.items() if k != "c_p_f"}, rtg),
-    lambda values, rtg: (dict(values, ugf_hz=math.inf), rtg),
-    lambda values, rtg: (dict(values, sample_gain=2.5), rtg),
-    lambda values, rtg: (dict(values, ugf_hz="300e6"), rtg),
-    lambda values, rtg: (values, rtg[:4]),
-    lambda values, rtg: (values, rtg[::-1]),
-    lambda values, rtg: (values, [(0.65 + 0.01 * k, 100.0) for k in range(51)]),
+    lambda values, rtg, cp: (dict(values, gain_db=56.0), rtg, cp),
+    lambda values, rtg, cp: ({k: v for k, v in values.items() if k != "c_s_f"}, rtg, cp),
+    lambda values, rtg, cp: (dict(values, ugf_hz=math.inf), rtg, cp),
+    lambda values, rtg, cp: (dict(values, sample_gain=2.5), rtg, cp),
+    lambda values, rtg, cp: (dict(values, ugf_hz="300e6"), rtg, cp),
+    lambda values, rtg, cp: (values, rtg[:4], cp),
+    lambda values, rtg, cp: (values, rtg[::-1], cp),
+    lambda values, rtg, cp: (values, [(0.65 + 0.01 * k, 100.0) for k in range(51)], cp),
+    lambda values, rtg, cp: (values, rtg, cp[:4]),
+    lambda values, rtg, cp: (values, rtg, cp[::-1]),
+    lambda values, rtg, cp: (values, rtg, [(0.9, -1e-15) if v == 0.9 else (v, c) for v, c in cp]),
+    lambda values, rtg, cp: (values, rtg, [(v, math.nan) for v, _ in cp]),
 ])
 def test_write_refuses_bad_values(tmp_path, case, change):
-    values, rtg = change(*case)
+    values, rtg, cp = change(*case)
     with pytest.raises(ModelError):
-        model.write_params(tmp_path / "params.txt", values, rtg)
+        model.write_params(tmp_path / "params.txt", values, rtg, cp)
     assert not (tmp_path / "params.txt").exists()
 
 
@@ -154,7 +164,7 @@ def test_write_refuses_bad_values(tmp_path, case, change):
 # ------------------------------------------------------------------------------
 
 def test_full_scale_step_lands_on_target(executable, case, tmp_path):
-    values, _ = case
+    values, _, _ = case
     inp, inn = step_inputs([-0.5, (STEP_AT, 0.5), (BACK_AT, -0.5)])
     reads = [falling(k) + HELD for k in (3, 4, 7, 8)]
     held = model.run_steps(executable, PARAMS, CLOCK, inp, inn, reads, tmp_path)
@@ -163,10 +173,12 @@ def test_full_scale_step_lands_on_target(executable, case, tmp_path):
 
 
 def test_late_step_is_caught_on_each_side_time_constant(executable, case, tmp_path):
-    values, _ = case
+    values, _, _ = case
     low, high = 60.0, 400.0
     rtg = [(0.5, low), (0.7, low), (1.1, high), (1.3, high), (1.5, high)]
-    params = edited(tmp_path, {}, rtg)
+    plate_low, plate_high = 0.1e-12, 0.4e-12
+    cp = [(0.5, plate_low), (0.7, plate_low), (1.1, plate_high), (1.3, plate_high), (1.5, plate_high)]
+    params = edited(tmp_path, {}, rtg, cp=cp)
 
     # steps 1 ns before the sampling instant, so each plate is caught on its way
     instant = falling(4) + values["aperture_s"]
@@ -176,11 +188,12 @@ def test_late_step_is_caught_on_each_side_time_constant(executable, case, tmp_pa
     held = model.run_steps(executable, params, CLOCK, inp, inn, [falling(4) + HELD], tmp_path)
 
     loop = values["r_source_ohm"] + values["r_p1e_ohm"]
-    capacitance = values["c_s_f"] + values["c_p_f"]
     elapsed = instant - start - ramp / 2
-    plate_p = VCM + HALF - 2 * HALF * math.exp(-elapsed / ((loop + high) * capacitance))
-    plate_n = VCM - HALF + 2 * HALF * math.exp(-elapsed / ((loop + low) * capacitance))
-    assert plate_p - plate_n == pytest.approx(0.426, abs=0.001)
+    tau_p = (loop + high) * (values["c_s_f"] + plate_high)
+    tau_n = (loop + low) * (values["c_s_f"] + plate_low)
+    plate_p = VCM + HALF - 2 * HALF * math.exp(-elapsed / tau_p)
+    plate_n = VCM - HALF + 2 * HALF * math.exp(-elapsed / tau_n)
+    assert plate_p - plate_n == pytest.approx(0.388, abs=0.001)   # 0.426 with the p side on 0.1 pF
     assert held[0] == pytest.approx(static_target(values, plate_p - plate_n), abs=1e-3)
 
 
@@ -193,14 +206,14 @@ def test_reads_come_back_in_the_given_order(executable, tmp_path):
 
 @pytest.mark.parametrize("code", [0, 3, -3, 15])
 def test_offset_and_trim_signs(executable, case, tmp_path, code):
-    values, _ = case
+    values, _, _ = case
     inp, inn = step_inputs([0.0])
     held = model.run_steps(executable, PARAMS, CLOCK, inp, inn, [falling(3) + HELD], tmp_path, trim=code)
     assert held[0] == pytest.approx(values["offset_v"] + code * values["trim_step_v"], abs=1e-6)
 
 
 def test_tiny_slew_falls_short(executable, case, tmp_path):
-    values, _ = case
+    values, _, _ = case
     slew = 1e7
     params = edited(tmp_path, {"slew_v_per_s": slew})
     inp, inn = step_inputs([0.5])
@@ -217,7 +230,7 @@ RELEASES = [(2e-9, 1), (20e-9, 2), (40e-9, 2), (60e-9, 3)]
 
 @pytest.mark.parametrize("release, first", RELEASES)
 def test_first_hold_follows_the_second_rising_edge(executable, case, tmp_path, release, first):
-    values, _ = case
+    values, _, _ = case
     clock = Clock(pd_release_s=release)
     inp, inn = step_inputs([0.5])
     held = model.run_steps(executable, PARAMS, clock, inp, inn, [falling(k) + HELD for k in range(5)], tmp_path)
@@ -266,13 +279,13 @@ def test_linear_model_has_no_spur(executable, tmp_path):
 
 
 def test_cube_term_gives_its_third_harmonic(executable, case, tmp_path):
-    base, _ = case
+    base, _, plate = case
     cube = 0.2
     params = edited(tmp_path, {"poly2_per_v": 0.0, "poly3_per_v2": cube},
                     [(0.5 + 0.2 * k, 100.0) for k in range(5)])
     values, frequency = sine(executable, params, tmp_path)
 
-    tau = (base["r_source_ohm"] + 100.0 + base["r_p1e_ohm"]) * (base["c_s_f"] + base["c_p_f"])
+    tau = (base["r_source_ohm"] + 100.0 + base["r_p1e_ohm"]) * (base["c_s_f"] + plate[0][1])
     held = base["sample_gain"] * AMPLITUDE / math.hypot(1.0, 2 * math.pi * frequency * tau)
     gain = base["a0"] * base["beta"] / (1 + base["a0"] * base["beta"])
     fundamental = gain * held + 0.75 * cube * held ** 3
