@@ -28,6 +28,7 @@ include mk/resistor_noise.mk
 include mk/crossings.mk
 include mk/plots.mk
 include mk/model.mk
+include mk/spectrum.mk
 
 # Every rule that runs $(PYTHON) waits for the environment
 $(THCTL_ROUTED) $(THCTL_BUILD)/thctl.spice $(MODEL_EXECUTABLE) flow logic logic-gates \

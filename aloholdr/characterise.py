@@ -40,9 +40,8 @@ PROBE        = 10e-6        # switch resistance probe current, A
 BETA_AT      = 1e6          # feedback factor read here, far above the fixtures
 TRIM_CODE    = 15           # trim codes +15 and -15
 SWEEP_POINTS = 8            # least DC transfer points inside the full scale
-TAIL_HIGH    = 0.30         # track step fit, remaining share where it starts
-TAIL_LOW     = 0.03         # and where it stops
 FINAL_SPAN   = 1e-9         # end of a step averaged for its final value
+STEP_SETTLED = 0.01         # most that a track step moves over FINAL_SPAN, share of the step
 SLEW_LOW     = 0.5          # slope taken between these shares of the step,
 SLEW_HIGH    = 0.8          # above the charge-sharing jump when p2 closes
 APERTURE_MAX = 5e-9         # largest credible clk to p1e delay
@@ -398,34 +397,36 @@ def summing_resistance(pin, reference, summing, probe=PROBE, at=MID_RAIL):
     return value
 
 
-def track_tau(time, source, held, start, high=TAIL_HIGH, low=TAIL_LOW, final_span=FINAL_SPAN):
-    """Time constant of the held voltage's exponential tail after a step at start."""
+def track_delay(time, source, held, start, final_span=FINAL_SPAN, settled=STEP_SETTLED):
+    """Mean delay of the held voltage behind the source after a small step at start.
+
+    Both are scaled from their level at start to their final value, and the
+    delay is the area between them. For a sine far below the track
+    bandwidth this is the held voltage's lag whatever the order of the
+    network, where the tail's time constant leaves out the faster poles.
+    """
     time = rising(time, "track step time")
     source, held = np.asarray(source, float), np.asarray(held, float)
+    if source.shape != time.shape or held.shape != time.shape:
+        raise CharacteriseError("track step: source, held and time differ in length")
     if time[0] > start or time[-1] < start + 2 * final_span:
         raise CharacteriseError(f"track step at {start * 1e9:.3f} ns outside the data")
-    step = float(source[-1] - np.interp(start, time, source))
-    before = float(np.interp(start, time, held))
-    final = float(np.mean(held[time >= time[-1] - final_span]))
-    height = final - before
+    ending = time >= time[-1] - final_span
+    before, final = float(np.interp(start, time, source)), float(np.mean(source[ending]))
+    held_before, held_final = float(np.interp(start, time, held)), float(np.mean(held[ending]))
+    step, height = final - before, held_final - held_before
     if step == 0 or not 0.5 < height / step < 1.5:
         raise CharacteriseError(f"track step: held voltage moved {height * 1e3:.4g} mV for a "
                                 f"{step * 1e3:.4g} mV source step")
+    if np.ptp(held[ending]) > settled * abs(height):
+        raise CharacteriseError(f"track step still moves by {np.ptp(held[ending]) / abs(height):.1%} "
+                                f"over its last {final_span * 1e9:g} ns")
     after = time >= start
-    moment, remaining = time[after], (final - held[after]) / height
-    first = np.nonzero(remaining <= high)[0]
-    if not first.size:
-        raise CharacteriseError(f"track step never comes within {high:.0%} of its final value")
-    below = np.nonzero(remaining[first[0]:] < low)[0]
-    if not below.size:
-        raise CharacteriseError(f"track step never comes within {low:.0%} of its final value")
-    tail = slice(first[0], first[0] + below[0])
-    if tail.stop - tail.start < 5:
-        raise CharacteriseError(f"track step: {tail.stop - tail.start} points in the fit window")
-    slope = np.polyfit(moment[tail], np.log(remaining[tail]), 1)[0]
-    if not slope < 0:
-        raise CharacteriseError("track step does not settle")
-    return float(-1.0 / slope)
+    lag = (source[after] - before) / step - (held[after] - held_before) / height
+    delay = float(np.sum(0.5 * (lag[1:] + lag[:-1]) * np.diff(time[after])))
+    if not delay > 0:
+        raise CharacteriseError(f"track step: held voltage leads the source by {-delay * 1e12:.4g} ps")
+    return delay
 
 
 # ------------------------------------------------------------------------------
@@ -602,21 +603,21 @@ def step_file(level):
     return f"model_step_{level:.2f}.txt"
 
 
-def plate_table(levels, taus, rtg, r_p1e, c_s, source=SOURCE_OHM):
+def plate_table(levels, delays, rtg, r_p1e, c_s, source=SOURCE_OHM):
     """Plate parasitic against input level, as (V, F) rows.
 
     C_p(v) = tau(v) / (R_source + R_TG(v) + R_p1e) - C_s, where tau(v) is
-    the track step's time constant at level v.
+    the track step's mean delay at level v (track_delay).
     """
-    levels, taus = np.asarray(levels, float), np.asarray(taus, float)
+    levels, delays = np.asarray(levels, float), np.asarray(delays, float)
     switch_levels = np.array([row[0] for row in rtg])
     if levels[0] < switch_levels[0] - 1e-9 or levels[-1] > switch_levels[-1] + 1e-9:
         raise CharacteriseError(f"track steps {levels[0]:.3f} to {levels[-1]:.3f} V outside the switch table")
     series = source + np.interp(levels, switch_levels, [row[1] for row in rtg]) + r_p1e
-    plate = taus / series - c_s
+    plate = delays / series - c_s
     if np.any(plate < 0):
         level = float(levels[np.argmin(plate)])
-        raise CharacteriseError(f"track time constant at {level:.3f} V over its series resistance leaves "
+        raise CharacteriseError(f"track delay at {level:.3f} V over its series resistance leaves "
                                 f"{np.min(plate) * 1e15:.4g} fF beside the {c_s * 1e15:.4g} fF sampling capacitor")
     return [(float(level), float(value)) for level, value in zip(levels, plate)]
 
@@ -626,7 +627,7 @@ def sampler_bench(setting):
 
     c_s_f is the sampling capacitor instance's own value. The plate
     parasitic at each level is the rest of the capacitance that a small
-    track step at that level charges (plate_table).
+    track step at that level charges in its mean delay (plate_table).
     """
     deck = write_deck(setting, SAMPLER_BODY, "model_sampler")
     outputs = ("model_switch_p.txt", "model_switch_n.txt") + tuple(step_file(level) for level in TRACK_LEVELS)
@@ -642,17 +643,17 @@ def sampler_bench(setting):
     c_s = float(np.mean([capacitance[name] for name in CAP_NAMES]))
     if not c_s > 0:
         raise CharacteriseError(f"{deck.name}: sampling capacitor {c_s:.4g} F")
-    taus = []
+    delays = []
     for level in TRACK_LEVELS:
         step = data(Path(setting.folder, step_file(level)), ("source", "held"))
-        taus.append(track_tau(step["scale"], step["source"], step["held"], TRACK_STEP))
+        delays.append(track_delay(step["scale"], step["source"], step["held"], TRACK_STEP))
     try:
-        cp = plate_table(TRACK_LEVELS, taus, rtg, r_p1e, c_s)
+        cp = plate_table(TRACK_LEVELS, delays, rtg, r_p1e, c_s)
     except CharacteriseError as error:
         raise CharacteriseError(f"{deck.name}: {error}") from None
-    tau = float(np.interp(MID_RAIL, TRACK_LEVELS, taus))
+    delay = float(np.interp(MID_RAIL, TRACK_LEVELS, delays))
     c_p = float(np.interp(MID_RAIL, TRACK_LEVELS, [row[1] for row in cp]))
-    return {"rtg": rtg, "r_p1e_ohm": r_p1e, "c_s_f": c_s, "cp": cp, "c_p_f": c_p, "track_tau_s": tau}
+    return {"rtg": rtg, "r_p1e_ohm": r_p1e, "c_s_f": c_s, "cp": cp, "c_p_f": c_p, "track_delay_s": delay}
 
 
 def sample_bench(setting, beta):

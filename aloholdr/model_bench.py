@@ -248,7 +248,7 @@ def bench(setting, clock):
         "c_p_pf":           sampler["c_p_f"] * 1e12,
         "c_p_min_pf":       plate_low * 1e12,
         "c_p_max_pf":       plate_high * 1e12,
-        "track_tau_ps":     sampler["track_tau_s"] * 1e12,
+        "track_delay_ps":   sampler["track_delay_s"] * 1e12,
         "held_rise_mv":     held[0] * 1e3,
         "held_fall_mv":     held[1] * 1e3,
         "model_rise_mv":    modelled[0] * 1e3,

@@ -49,6 +49,7 @@ PERIOD      = model_bench.PERIOD
 HELD_DELAY  = model_bench.HELD_DELAY
 RUN_PAST    = model_bench.RUN_PAST
 EDGE_SLACK  = model_bench.EDGE_SLACK
+TRACK_LEAD  = 0.5e-9                # track record read this long before each p1e fall
 
 
 def clock():
@@ -96,7 +97,8 @@ def judged(wave, vdd, samples, wait, beta):
     The held value and common mode are read at the reads. The held charge
     over Cs is vout - vsum/beta at the reads, as in the model bench, and
     the track record is the plate difference less the summing-node
-    difference at each p1e fall. Every judged hold edge needs a clk pin fall
+    difference TRACK_LEAD before each p1e fall, while both switches still
+    conduct. Every judged hold edge needs a clk pin fall
     within EDGE_SLACK of its time and a p1e fall after it, and pd must be
     low at every read. The mean clk to p1e delay comes back as aperture.
     """
@@ -126,7 +128,8 @@ def judged(wave, vdd, samples, wait, beta):
 
     return {"held": at("vout", times), "common": at("vocm", times),
             "charge": at("vout", times) - at("vsum", times) / beta,
-            "track": at("vplate", instants) - at("vsum", instants), "aperture": float(np.mean(delays))}
+            "track": at("vplate", np.array(instants) - TRACK_LEAD) - at("vsum", np.array(instants) - TRACK_LEAD),
+            "aperture": float(np.mean(delays))}
 
 
 def macro_sine(setting, samples, wait, beta):

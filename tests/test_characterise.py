@@ -255,26 +255,39 @@ def test_summing_resistance():
         ch.summing_resistance(LEVELS, reference, reference + 24 * ch.PROBE)
 
 
-def track_step(tau, final_share=1.0):
+def track_step(tau, final_share=1.0, second=None, share=0.5):
+    """20 ps source ramp from 1 ns, held voltage starting 30 ps later with one or two poles."""
     time = np.arange(0, 6e-9, 1e-12)
     source = np.clip((time - 1e-9) / 20e-12, 0, 1) * 0.02
     moving = np.clip(time - 1.03e-9, 0, None)
-    return time, source, 0.02 * final_share * (1 - np.exp(-moving / tau))
+    remaining = np.exp(-moving / tau) if second is None else \
+        share * np.exp(-moving / tau) + (1 - share) * np.exp(-moving / second)
+    return time, source, 0.02 * final_share * (1 - remaining)
 
 
 @pytest.mark.parametrize("tau", [120e-12, 240e-12])
-def test_track_tau_of_exponential(tau):
-    assert ch.track_tau(*track_step(tau), 1e-9) == pytest.approx(tau, rel=5e-3)
+def test_track_delay_of_one_pole(tau):
+    # the ramp's middle is 20 ps ahead of the held voltage's start
+    assert ch.track_delay(*track_step(tau), 1e-9) == pytest.approx(tau + 20e-12, rel=2e-3)
 
 
-def test_track_tau_faults():
+def test_track_delay_of_two_poles_is_their_weighted_sum():
+    found = ch.track_delay(*track_step(300e-12, second=30e-12, share=0.4), 1e-9)
+    assert found == pytest.approx(0.4 * 300e-12 + 0.6 * 30e-12 + 20e-12, rel=2e-3)
+
+
+def test_track_delay_faults():
     time, source, held = track_step(120e-12)
     with pytest.raises(CharacteriseError, match="moved"):
-        ch.track_tau(time, source, held * 0.1, 1e-9)
-    with pytest.raises(CharacteriseError, match="moved"):
-        ch.track_tau(*track_step(10e-9), 1e-9)
+        ch.track_delay(time, source, held * 0.1, 1e-9)
+    with pytest.raises(CharacteriseError, match="still moves"):
+        ch.track_delay(*track_step(2e-9), 1e-9)
     with pytest.raises(CharacteriseError, match="outside"):
-        ch.track_tau(time, source, held, 7e-9)
+        ch.track_delay(time, source, held, 7e-9)
+    with pytest.raises(CharacteriseError, match="leads"):
+        ch.track_delay(time, held, source, 1e-9)
+    with pytest.raises(CharacteriseError, match="differ in length"):
+        ch.track_delay(time, source, held[:-1], 1e-9)
 
 
 def test_plate_table_of_known_time_constants():

@@ -113,10 +113,10 @@ def test_macro_reads_held_values_and_aperture(setting):
     assert found["common"] == pytest.approx(np.full(SAMPLES, 0.902), abs=1e-9)
     assert found["charge"] == pytest.approx(held - 1e-3 / 0.8, abs=1e-8)
     assert found["aperture"] == pytest.approx(OPENING, abs=2e-12)
-    # the track record is the source at each p1e fall, OPENING after the hold edge
+    # the track record is the source TRACK_LEAD before each p1e fall, still in track where vsum is 0
     _, frequency = spectrum_bench.tone_frequency(SAMPLES)
-    instants = np.array(spectrum_bench.hold_edges(SAMPLES, WAIT)) + OPENING
-    assert found["track"] == pytest.approx(0.5 * np.sin(2 * np.pi * frequency * instants) - 1e-3, abs=2e-5)
+    instants = np.array(spectrum_bench.hold_edges(SAMPLES, WAIT)) + OPENING - spectrum_bench.TRACK_LEAD
+    assert found["track"] == pytest.approx(0.5 * np.sin(2 * np.pi * frequency * instants), abs=2e-5)
     deck = (setting.folder / "spectrum.sp").read_text()
     assert "vinp     inp_src  vcm_src  sin(" in deck and ".csparam spectrum_stop" in deck
 

@@ -1,0 +1,29 @@
+# ==============================================================================
+# spectrum.mk  Transistor and model spectra at three corners, outside CI
+# ==============================================================================
+# Included by the top Makefile from the project root. The runs go to
+# build/spectrum and the figures to doc/spectrum.rst by hand.
+
+PYTHON ?= python3
+
+SPECTRUM_BUILD   := build/spectrum
+SPECTRUM_SAMPLES := 64
+
+# Hold edges after init falls before the first judged sample, at each corner.
+# At tt and fast the output common mode has settled into its signal pattern
+# by the fifth hold. At slow it starts 178 mV high and falls slowly, so the
+# record starts at the 33rd hold, 1.75 us after release, where it has fallen
+# to about 55 mV and the SFDR of later records moves by under 0.2 dB.
+SPECTRUM_WAIT_TT   := 6
+SPECTRUM_WAIT_SLOW := 32
+SPECTRUM_WAIT_FAST := 6
+
+.PHONY: spectrum
+
+# ------------------------------------------------------------------------------
+# Coherent near-Nyquist sine on the macro and the model, two corners at once
+# ------------------------------------------------------------------------------
+
+spectrum: setup $(THCTL_BUILD)/thctl.spice $(LAYOUT_GDS) $(WELLS_BUILT)
+	$(PYTHON) scripts/spectrum.py --out $(SPECTRUM_BUILD) --jobs 2 --samples $(SPECTRUM_SAMPLES) \
+	  --wait tt=$(SPECTRUM_WAIT_TT) --wait slow=$(SPECTRUM_WAIT_SLOW) --wait fast=$(SPECTRUM_WAIT_FAST)

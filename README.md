@@ -147,6 +147,7 @@ Targets outside CI:
 | `make device-sweep` | body-tied lvt Vgs at the three corners | doc/device_sweep.rst |
 | `make sampler-track` | the sampler's track time constant and switch resistance | doc/sampler_track.rst |
 | `make offset-spread` | offset before trim on 60 mismatch samples, extracted and schematic | doc/datasheet.rst, section 6 |
+| `make spectrum` | a coherent near-Nyquist sine on the macro and on the model at each corner | doc/spectrum.rst |
 
 ## 3. Layout of the project
 
@@ -158,10 +159,11 @@ Targets outside CI:
 | constraints | timing constraints of the control logic |
 | model | real-number model of the macro and its Verilator bench, in SystemVerilog |
 | benches | ngspice decks, one for each sign-off bench |
-| aloholdr | measurement posts, tester procedure, trim bench, model runner, model bench and SFDR in Python |
-| scripts | logic synthesis, OpenROAD flow and netlisting, logic bench, sweeps, crossings, plots, typical run |
+| aloholdr | measurement posts, tester procedure, trim bench, model runner, model bench, spectrum bench, SFDR and SNDR in Python |
+| scripts | logic synthesis, OpenROAD flow and netlisting, logic bench, sweeps, crossings, spectra, SFDR terms, plots, typical run |
 | signoff | sign-off configurations of the macro and the drawn amplifier, the locked limits and the pending list |
 | crossings | the configuration of the passive crossings, outside CI |
+| spectrum | the configuration of the spectrum bench, outside CI |
 | tests | unit tests, test cases and planted faults |
 | doc | datasheet, design review, failure notes, sweep, crossing and noise records, plots |
 
