@@ -172,7 +172,8 @@ Power-down current        at most 2 uA      0.83 uA     fast      extracted core
 Near-Nyquist sine         at most 3.9 mV    2.18 mV     tt        extracted core
 DC levels                 at most 3.9 mV    1.87 mV     slow      extracted core
 Model agreement, 22 ns    at most 2 mV      0.34 mV     slow      model, extracted core
-SFDR near Nyquist         at least 56 dB    61.06 dB    slow      model
+SFDR near Nyquist         at least 56 dB    60.15 dB    slow      model
+SFDR near Nyquist         not judged        61.02 dB    slow      extracted core
 Output noise              at most 250 uV    271.1 uV    slow      extracted, .noise est.
 Logic bench failures      0                 0           none      RTL in Icarus
 Unknowns after reset      0                 0           none      RTL in Icarus
@@ -187,11 +188,15 @@ reads the offset before trim at the operating point of 60 samples at
 typical. On commit d66f455 it gave a sigma of 4.02 mV on the extracted core
 and 3.96 mV on the schematic, so 3 sigma is 12 mV, the plan's budget, and
 the extraction does not widen it. The near-Nyquist run fitted an aperture
-delay of 0.084 ns. SFDR and output noise are stretch rows. Output noise
-is missed, and is a .noise estimate of the hold phase plus the sampled kT/C,
-because ngspice has no periodic noise analysis. The model agreement row
-compares the model with a whole-circuit transient at each corner, and the
-SFDR row runs the model alone (section 9).
+delay of 0.084 ns. SFDR and output noise are stretch rows. The two SFDR
+rows come from commit 264c420. The model's is model.sfdr_db from
+``signoff sim signoff/aloholdr.toml model`` at each corner, and the
+transistors' is from ``make spectrum`` (64 samples at 9.69 MHz, where the
+model reads 60.41 dB on the same record), section 9 and doc/spectrum.rst.
+Output noise is missed, and is a .noise estimate of the hold phase plus the
+sampled kT/C, because ngspice has no periodic noise analysis. The model
+agreement row compares the model with a whole-circuit transient at each
+corner, and the SFDR row runs the model alone (section 9).
 
 The drawn amplifier has its own configuration, signoff/amplifier.toml, in
 which the stability row is judged on the extracted core at every corner with
@@ -319,10 +324,10 @@ synchroniser of section 4, holds the outputs at vcm while init is high, and
 then runs the phases of section 3. In track each bottom plate follows its
 input with the time constant ::
 
-    tau(v) = (R_source + R_TG(v) + R_p1e)(C_s + C_p)
+    tau(v) = (R_source + R_TG(v) + R_p1e)(C_s + C_p(v))
 
-where R_TG is interpolated from a table against the input voltage, and
-the output is reset toward zero differential. The sampling instant is the
+where R_TG and the plate parasitic C_p are interpolated from tables against
+the input voltage, and the output is reset toward zero differential. The sampling instant is the
 hold edge plus the aperture, where ::
 
     v_held = g_s (v_plate,p - v_plate,n)
@@ -353,8 +358,10 @@ beta                summing-node swing over output swing at 1 MHz
 slew rate           50 to 80% slope of a full-scale step in hold with its load
 R_TG, R_p1e         DC sweep of each side from 0.55 to 1.25 V with 10 uA drawn
                     from the bottom plate and from the summing node
-C_s, C_p            C_s the sampling capacitor's own value, C_p the track
-                    step's time constant over the series resistance, less C_s
+C_s, C_p(v)         C_s the sampling capacitor's own value, C_p(v) the mean
+                    delay of a 10 mV differential track step at each of 13
+                    levels from 0.60 to 1.20 V, over the series resistance at
+                    that level, less C_s
 V_trim              DC in hold at codes +15 and -15
 g_s                 held charge at six input levels, from a short transient of
                     thctl, clkgen and the core, fitted as a cubic
@@ -367,8 +374,11 @@ transient on the same two full-scale steps (up to +0.5 V, then down to
 -0.5 V differential) and prints the worst difference of the held outputs
 22 ns after the hold edges as model.held_error_mv. Last it runs the model
 alone on a 1024-sample coherent sine at 9.98 MHz (bin 511) of 0.5 V
-differential amplitude and prints model.sfdr_db. The figures it took in the
-sign-off run of section 6 are below.
+differential amplitude and prints model.sfdr_db. The figures below come
+from ``signoff sim signoff/aloholdr.toml model --corner X`` at each corner on
+commit 264c420. Every figure that the plate table leaves alone is the same
+as in the sign-off run of section 6. C_p is given over the input range of
+0.65 to 1.15 V, and the track delay at mid-rail.
 
 ==================  ================  ================  ================
 Figure              tt                slow              fast
@@ -387,10 +397,11 @@ Aperture            0.269 ns          0.356 ns          0.229 ns
 R_TG                7.5 to 33.2 ohm   8.3 to 121.1 ohm  6.7 to 15.3 ohm
 R_p1e               24.3 ohm          48.9 ohm          18.3 ohm
 C_s                 1.013 pF          1.140 pF          0.894 pF
-C_p                 0.320 pF          0.224 pF          0.372 pF
-Track tau           116.0 ps          172.3 ps          97.8 ps
+C_p                 0.393 to 0.417    0.292 to 0.361    0.446 to 0.458
+                    pF                pF                pF
+Track delay         124.3 ps          184.6 ps          104.4 ps
 Held error          0.039 mV          0.343 mV          0.042 mV
-SFDR                74.76 dB          61.06 dB          80.30 dB
+SFDR                75.01 dB          60.15 dB          80.56 dB
 ==================  ================  ================  ================
 
 The agreement holds because the terms that set the held value at 22 ns,
@@ -399,22 +410,60 @@ sampling gain is 0.09 to 0.16% below 1, because the summing-node switches'
 channel charge splits through the input switch as p1e opens
 (doc/failures.rst, note 21). The residual is largest at slow.
 
+The plate parasitic changes with the input voltage. At slow it rises from
+0.29 pF at 0.65 V to 0.36 pF near 1.05 V, where R_TG peaks. It is taken
+from each track step's mean delay, the lag of a sine far below the track
+bandwidth, because the tail's time constant leaves out the network's faster
+poles and gave a sine lag 11 ps short of the sampler's at slow
+(doc/failures.rst, note 22). With it the
+model's track equation gives the same third harmonic and lag on a
+near-Nyquist sine as the sampler alone in track, at every corner
+(doc/spectrum.rst, section 4).
+
+scripts/sfdr_terms.py reruns the model's sine with each term removed. On
+the model_params.txt of the runs above it gave the figures below.
+
+===========================  ===========  ===========  ===========
+Case                         tt           slow         fast
+===========================  ===========  ===========  ===========
+As characterised             75.01 dB     60.15 dB     80.56 dB
+R_TG held at its mean        82.56 dB     82.80 dB     81.01 dB
+C_p held at its mean         74.29 dB     60.46 dB     80.20 dB
+Static polynomial removed    75.84 dB     60.16 dB     90.41 dB
+All three                    257.91 dB    208.68 dB    268.63 dB
+===========================  ===========  ===========  ===========
+
 SFDR near Nyquist is set by the input switch's resistance against the
-input voltage. scripts/sfdr_terms.py reruns the model's sine with each term
-removed. On the model_params.txt that the model bench wrote at slow in the
-sign-off run of section 6, it gave the figures below.
+input voltage at slow, the worst corner, and at tt. The plate parasitic's
+change moves it by under 1 dB. At fast, where R_TG changes least, the
+static polynomial sets it, mostly the cube of the held charge, which the
+summing-node switches' channel charge gives as it splits through the input
+switch. The resistance spread of the input switch is listed in
+signoff/pending against the plan's 30%, and a constant-overdrive switch
+would remove it.
 
-=========================  =========
-Case                       SFDR
-=========================  =========
-As characterised           61.06 dB
-R_TG held at its mean      82.80 dB
-Static polynomial removed  61.08 dB
-Both                       208.68 dB
-=========================  =========
+``make spectrum`` runs a coherent near-Nyquist sine of 64 held samples on
+the macro, with the amplifier extracted, and the model on the same record
+at each corner (doc/spectrum.rst). On commit 264c420 it gave the figures
+below, the transistors beside the model.
 
-The resistance spread of the input switch is listed in signoff/pending
-against the plan's 30%, and a constant-overdrive switch would remove it.
+======  ===========  ===========  ===========  ===========
+Corner  SFDR         SFDR         SNDR         SNDR
+        transistors  model        transistors  model
+======  ===========  ===========  ===========  ===========
+tt      75.47 dB     75.22 dB     75.43 dB     75.17 dB
+slow    61.02 dB     60.41 dB     57.96 dB     57.72 dB
+fast    83.72 dB     80.59 dB     83.68 dB     80.49 dB
+======  ===========  ===========  ===========  ===========
+
+The model is within 1 dB of the transistors' SFDR at tt and slow, and
+3.13 dB low at fast. Its held gain near Nyquist is 0.14 to 0.30% above the
+transistors', because in hold the moving input drives current into the
+bottom plates through the open input switches, and the flip-around switches
+carry it to the outputs. The model has no such term. At fast the
+transistors' held charge and the model agree on the cube term, the
+transistors' output then gains 1.1 dB in hold, and the model's hold loses
+about 2 dB (doc/spectrum.rst, section 5).
 
 The circuit fault pmos_gates_swapped (tests/faults/pmos_gates_swapped.patch)
 swaps the stage-2 PMOS cascode and load gates at the amplifier's instance
@@ -459,3 +508,11 @@ doc/sampler_track.rst). Output noise, a stretch row, is missed at 271.1 uV
 against 250 uV. The trim range at slow is about 12.5 mV, which no row
 judges. The routed wires of thctl and the junctions of its cells are not in
 the transistor netlist.
+
+The model's SFDR on a near-Nyquist record is 3.13 dB below the transistors'
+at fast (80.59 against 83.72 dB), outside the 1 dB that the plan asks, and
+within 1 dB at tt and slow. The model lacks the current that the moving
+input drives into the bottom plates in hold, which the flip-around switches
+carry to the outputs (section 9 and doc/spectrum.rst). At slow the output
+common mode is still 53 mV above vcm 1.75 us after release, so the
+transistor record there starts late (doc/spectrum.rst, section 2).

@@ -238,3 +238,20 @@ the held charge at six levels in a short transient of thctl, clkgen and the
 core, and the model scales the plate difference by its linear part
 (sample_gain), while the offset and the even and odd parts join the static
 polynomial.
+
+22. Model plate parasitic from the tail time constant
+-----------------------------------------------------
+
+The first model with a plate parasitic against input level took C_p(v) from
+the tail time constant of a small track step at each level. On a 64-sample
+near-Nyquist record at slow, starting at the 17th hold, the spectrum bench
+on commit ea035d2 read 59.92 dB of SFDR on the model against 61.26 dB on the
+transistors, 1.34 dB low. The sampler alone in track gave a third harmonic
+of 60.4 dB and a lag of 214.7 ps on the same sine, where the model's track
+equation gave 59.9 dB and 203.8 ps, because the tail fit leaves out the
+network's faster poles. C_p(v) now comes from each step's mean delay, the
+lag of a sine far below the track bandwidth, and the model's track equation
+gives 60.4 dB and 214.7 ps. The same record then read 60.41 dB on the model,
+0.85 dB low. A single-ended step for this table read 78 ps more at
+mid-rail, because its current returns through vcm's 50 ohm, so both sides
+now step from the same level in opposite directions.
