@@ -181,3 +181,21 @@ def test_missing_environment_fails(monkeypatch, capsys):
         monkeypatch.delenv(name, raising=False)
     assert spectrum_bench.main([]) == 1
     assert "environment lacks" in capsys.readouterr().err
+
+
+def test_model_reads_the_same_times(tmp_path):
+    # a stand-in model that answers every read with 0.5, so the stimulus it got can be checked
+    fake = tmp_path / "fake"
+    fake.write_text("#!/bin/sh\nfor a in \"$@\"; do case $a in +result=*) r=${a#+result=};; "
+                    "+stimulus=*) s=${a#+stimulus=};; esac; done\n"
+                    "grep -c '^read' \"$s\" | xargs -I N sh -c 'for i in $(seq N); do echo 0.5; done' > \"$r\"\n")
+    fake.chmod(0o755)
+    params = CASES / "model_params.txt"
+    _, frequency = spectrum_bench.tone_frequency(SAMPLES)
+    values = model.run_sine(fake, params, spectrum_bench.clock(), 0.5, frequency, SAMPLES, tmp_path / "run",
+                            skip=WAIT)
+    assert values.size == SAMPLES
+    stimulus = (tmp_path / "run" / model.STIMULUS).read_text().splitlines()
+    times = [float(line.split()[1]) for line in stimulus if line.startswith("read ")]
+    assert times == pytest.approx(spectrum_bench.reads(SAMPLES, WAIT), abs=1e-15)
+    assert f"sine 0.5 {frequency!r}" in stimulus
