@@ -255,26 +255,68 @@ def test_summing_resistance():
         ch.summing_resistance(LEVELS, reference, reference + 24 * ch.PROBE)
 
 
-def track_step(tau, final_share=1.0):
+def track_step(tau, final_share=1.0, second=None, share=0.5):
+    """20 ps source ramp from 1 ns, held voltage starting 30 ps later with one or two poles."""
     time = np.arange(0, 6e-9, 1e-12)
     source = np.clip((time - 1e-9) / 20e-12, 0, 1) * 0.02
     moving = np.clip(time - 1.03e-9, 0, None)
-    return time, source, 0.02 * final_share * (1 - np.exp(-moving / tau))
+    remaining = np.exp(-moving / tau) if second is None else \
+        share * np.exp(-moving / tau) + (1 - share) * np.exp(-moving / second)
+    return time, source, 0.02 * final_share * (1 - remaining)
 
 
 @pytest.mark.parametrize("tau", [120e-12, 240e-12])
-def test_track_tau_of_exponential(tau):
-    assert ch.track_tau(*track_step(tau), 1e-9) == pytest.approx(tau, rel=5e-3)
+def test_track_delay_of_one_pole(tau):
+    # the ramp's middle is 20 ps ahead of the held voltage's start
+    assert ch.track_delay(*track_step(tau), 1e-9) == pytest.approx(tau + 20e-12, rel=2e-3)
 
 
-def test_track_tau_faults():
+def test_track_delay_of_two_poles_is_their_weighted_sum():
+    found = ch.track_delay(*track_step(300e-12, second=30e-12, share=0.4), 1e-9)
+    assert found == pytest.approx(0.4 * 300e-12 + 0.6 * 30e-12 + 20e-12, rel=2e-3)
+
+
+def test_track_delay_faults():
     time, source, held = track_step(120e-12)
     with pytest.raises(CharacteriseError, match="moved"):
-        ch.track_tau(time, source, held * 0.1, 1e-9)
-    with pytest.raises(CharacteriseError, match="moved"):
-        ch.track_tau(*track_step(10e-9), 1e-9)
+        ch.track_delay(time, source, held * 0.1, 1e-9)
+    with pytest.raises(CharacteriseError, match="still moves"):
+        ch.track_delay(*track_step(2e-9), 1e-9)
     with pytest.raises(CharacteriseError, match="outside"):
-        ch.track_tau(time, source, held, 7e-9)
+        ch.track_delay(time, source, held, 7e-9)
+    with pytest.raises(CharacteriseError, match="leads"):
+        ch.track_delay(time, held, source, 1e-9)
+    with pytest.raises(CharacteriseError, match="differ in length"):
+        ch.track_delay(time, source, held[:-1], 1e-9)
+
+
+def test_plate_table_of_known_time_constants():
+    # 1 pF sampling capacitor, 25 ohm p1e switch, switch rising from 10 to 110 ohm
+    rtg = [(0.55, 10.0), (0.9, 10.0), (1.25, 110.0)]
+    levels = [0.6, 0.9, 1.2]
+    plate = [0.2e-12, 0.25e-12, 0.35e-12]
+    series = [85.0, 85.0, 50 + 10 + 100 / 0.35 * 0.3 + 25]
+    taus = [r * (1e-12 + c) for r, c in zip(series, plate)]
+    rows = ch.plate_table(levels, taus, rtg, 25.0, 1e-12)
+    assert [row[0] for row in rows] == levels
+    assert [row[1] for row in rows] == pytest.approx(plate, rel=1e-9)
+
+
+def test_plate_table_faults():
+    rtg = [(0.55, 10.0), (0.9, 10.0), (1.25, 110.0)]
+    with pytest.raises(CharacteriseError, match="leaves"):
+        ch.plate_table([0.6, 0.9], [85e-12, 60e-12], rtg, 25.0, 1e-12)
+    with pytest.raises(CharacteriseError, match="outside the switch table"):
+        ch.plate_table([0.5, 0.9], [100e-12, 100e-12], rtg, 25.0, 1e-12)
+
+
+def test_sampler_body_steps_at_the_track_levels():
+    body = (ROOT / ch.SAMPLER_BODY).read_text()
+    line = next(line for line in body.splitlines() if line.strip().startswith("foreach input"))
+    assert tuple(float(word) for word in line.split()[2:]) == ch.TRACK_LEVELS
+    assert ch.TRACK_LEVELS[0] <= ch.INPUT_RANGE[0] and ch.TRACK_LEVELS[-1] >= ch.INPUT_RANGE[1]
+    assert "wrdata model_step_{$input}.txt" in body
+    assert ch.step_file(0.6) == "model_step_0.60.txt"
 
 
 # ------------------------------------------------------------------------------
