@@ -323,3 +323,16 @@ gives 60.4 dB and 214.7 ps. The same record then read 60.41 dB on the model,
 0.85 dB low. A single-ended step for this table read 78 ps more at
 mid-rail, because its current returns through vcm's 50 ohm, so both sides
 now step from the same level in opposite directions.
+
+28. Trim reads unsettled at the second hold after init
+------------------------------------------------------
+
+The trim bench shortened to nine reads from the second hold after init
+(pd at 5 ns, first read at 157 ns, 560 ns in all) failed every sample at tt
+on commit 3d08f44 as garbled: sample 1 read -5.252 mV at code 0 first and
+-5.163 mV at its repeat at the end, 0.09 mV apart against the 0.05 mV
+limit. The output common mode was still falling by a fifth a cycle after
+init, which moves the differential reading through the stage-2 mismatch.
+With the common-mode start-up mend of notes 23 to 26 merged, the same bench
+passed all ten samples on commit ce97331 (residual at most 1.02 mV), and it
+now runs 560 ns in place of 720 ns.
