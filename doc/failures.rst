@@ -331,8 +331,8 @@ The trim bench shortened to nine reads from the second hold after init
 (pd at 5 ns, first read at 157 ns, 560 ns in all) failed every sample at tt
 on commit 3d08f44 as garbled: sample 1 read -5.252 mV at code 0 first and
 -5.163 mV at its repeat at the end, 0.09 mV apart against the 0.05 mV
-limit. The output common mode was still falling by a fifth a cycle after
-init, which moves the differential reading through the stage-2 mismatch.
-With the common-mode start-up mend of notes 23 to 26 merged, the same bench
+limit. Before the common-mode mend the refresh of Cr reached only part of
+its step each cycle (note 23), so the first reads sat on a settling common
+mode. That is the likely cause, and no probe isolated it. With the common-mode start-up mend of notes 23 to 26 merged, the same bench
 passed all ten samples on commit ce97331 (residual at most 1.02 mV), and it
 now runs 560 ns in place of 720 ns.
