@@ -127,21 +127,25 @@ error.
 
 The start-up bench holds a 0.49 V differential input and releases pd at
 three clock phases. Each run lasts about 300 ns after init falls, and the
-mean of its last three held samples is the reference. Its figures on commit
-ca05940 are listed below, from ``signoff sim signoff/aloholdr.toml startup
---corner CORNER``, one run each, with the amplifier extracted.
+mean of its last three held samples is the reference. The sign-off run of
+section 6 gave the figures below, each the worst of the three release
+phases, with the amplifier extracted.
 
 ======  ================  =======================  =================
 Corner  Release to first  First sample after init  Its common mode
         within 2 mV       from reference           from vcm
 ======  ================  =======================  =================
-tt      145.9 ns          0.007 mV                 13.1 mV
-slow    145.9 ns          0.024 mV                 16.3 mV
-fast    145.9 ns          0.028 mV                 15.3 mV
+tt      145.9 ns          0.008 mV                 12.8 mV
+slow    145.9 ns          0.021 mV                 16.7 mV
+fast    145.9 ns          0.022 mV                 15.1 mV
 ======  ================  =======================  =================
 
-The held common mode settles 11 mV (slow), 15 mV (tt) and 21 mV (fast)
-above vcm in that bench.
+After init the common-mode error halves each cycle. benches/cm_step.sp
+steps vcm by 30 mV and reads the ratio of each cycle's common-mode move to
+the one before, 0.50 at every corner (doc/crossings.rst). The held common
+mode settles 11 mV (slow), 15 mV (tt) and 21 mV (fast) above vcm in the
+start-up bench on commit ca05940, 9 to 13 mV above its value in track. The
+cause, likely channel charge of the CMFB switches on vctl, is not isolated.
 
 5. Offset trim and tester procedure
 -----------------------------------
@@ -190,9 +194,8 @@ reading, repeated at the end, moved by more than 0.05 mV.
 -----------------------------
 
 Every figure below comes from one sign-off run, the whole of ``make check``
-in ``.ci/run`` on a clean clone of commit c2193b5, unless the row says
-otherwise. A second such run on commit 54870f1 gave the same value for every
-row. The source column says what was simulated. On the extracted
+in ``.ci/run`` on a clean clone of commit 23f88a7, unless the row says
+otherwise. The source column says what was simulated. On the extracted
 core, the amplifier (ota, trimres and cmfb) is the netlist that signoff
 extracts from the GDS of layout/amplifier.py, capacitance only, with the
 well junctions of section 8 added back. bias, sampler and clkgen are
@@ -200,28 +203,30 @@ schematic with estimated wire loads, and thctl is the routed netlist of
 section 7 in every transistor run. Model figures come from the real-number
 model of section 9 with the parameters that its bench took at the same
 corner. Worst is the worst over the corners or mismatch samples that the
-row names.
+row names. The two start-up rows after init are the project's own.
 
 ========================  ================  ==========  ========  ======================
 Figure                    Limit             Worst       Corner    Source
 ========================  ================  ==========  ========  ======================
-Settling error, 22 ns     at most 2 mV      0.0022 mV   fast      extracted core
-Open-loop gain            at least 50 dB    55.97 dB    slow      extracted core
-Loop phase margin         at least 55 deg   64.58 deg   fast      extracted core
-CM loop phase margin      at least 55 deg   79.42 deg   fast      extracted core
-Level loop margin         at least 55 deg   61.17 deg   fast      extracted core
-Offset after trim         at most 1.5 mV    1.07 mV     tt        extracted core
-Trim range, positive      at least 15 mV    17.59 mV    tt        extracted core
-Trim range, negative      at least 15 mV    17.58 mV    tt        extracted core
-Start-up                  at most 200 ns    147.9 ns    slow      extracted core
-Power, tracking           at most 7 mW      2.41 mW     tt        extracted core
+Settling error, 22 ns     at most 2 mV      0.0106 mV   slow      extracted core
+Open-loop gain            at least 50 dB    56.73 dB    slow      extracted core
+Loop phase margin         at least 55 deg   70.49 deg   fast      extracted core
+CM loop phase margin      at least 55 deg   81.13 deg   fast      extracted core
+Level loop margin         at least 55 deg   59.86 deg   fast      extracted core
+Offset after trim         at most 1.5 mV    1.02 mV     tt        extracted core
+Trim range, positive      at least 15 mV    17.57 mV    tt        extracted core
+Trim range, negative      at least 15 mV    17.82 mV    tt        extracted core
+Start-up                  at most 200 ns    145.9 ns    all       extracted core
+First sample after init   at most 2 mV      0.022 mV    fast      extracted core
+Its common mode           at most 50 mV     16.66 mV    slow      extracted core
+Power, tracking           at most 7 mW      2.59 mW     tt        extracted core
 Power-down current        at most 2 uA      0.83 uA     fast      extracted core
-Near-Nyquist sine         at most 3.9 mV    2.18 mV     tt        extracted core
-DC levels                 at most 3.9 mV    1.87 mV     slow      extracted core
-Model agreement, 22 ns    at most 2 mV      0.34 mV     slow      model, extracted core
-SFDR near Nyquist         at least 56 dB    60.15 dB    slow      model
-SFDR near Nyquist         not judged        61.02 dB    slow      extracted core
-Output noise              at most 250 uV    271.1 uV    slow      extracted, .noise est.
+Near-Nyquist sine         at most 3.9 mV    2.12 mV     tt        extracted core
+DC levels                 at most 3.9 mV    1.70 mV     tt        extracted core
+Model agreement, 22 ns    at most 2 mV      0.30 mV     tt        model, extracted core
+SFDR near Nyquist         at least 56 dB    60.13 dB    slow      model
+SFDR near Nyquist         not judged        60.00 dB    slow      extracted core
+Output noise              at most 250 uV    217.96 uV   slow      extracted, .noise est.
 Logic bench failures      0                 0           none      RTL in Icarus
 Unknowns after reset      0                 0           none      RTL in Icarus
 Setup slack, 5% derate    at least 0 ns     21.92 ns    slow lib  routed logic, OpenSTA
@@ -230,21 +235,44 @@ Routing and DRC           0 violations      0           none      routed logic
 ========================  ================  ==========  ========  ======================
 
 The trim figures are the worst of 10 fixed-seed mismatch samples, whose
-offset before trim spread from -5.32 to 4.33 mV. ``make offset-spread``
+offset before trim spread from -3.64 to 3.97 mV. ``make offset-spread``
 reads the offset before trim at the operating point of 60 samples at
-typical. On commit d66f455 it gave a sigma of 4.02 mV on the extracted core
-and 3.96 mV on the schematic, so 3 sigma is 12 mV, the plan's budget, and
-the extraction does not widen it. The near-Nyquist run fitted an aperture
-delay of 0.084 ns. SFDR and output noise are stretch rows. The two SFDR
-rows come from commit 264c420. The model's is model.sfdr_db from
-``signoff sim signoff/aloholdr.toml model`` at each corner, and the
-transistors' is from ``make spectrum`` (64 samples at 9.69 MHz, where the
-model reads 60.41 dB on the same record), section 9 and doc/spectrum.rst.
-Output noise is a .noise estimate of the hold phase plus the sampled kT/C,
-because ngspice has no periodic noise analysis. The table's noise row comes
-from commit c2193b5, before the hold load of section 6.1 was added. The
-model agreement row compares the model with a whole-circuit transient at
-each corner, and the SFDR row runs the model alone (section 9).
+typical. On commit d66f455, before the start-up mend and the OTA's hold
+load, it gave a sigma of 4.02 mV on the extracted core and 3.96 mV on the
+schematic, so 3 sigma is 12 mV, the plan's budget, and the extraction does
+not widen it. The near-Nyquist run fitted an aperture delay of 0.085 ns.
+SFDR and output noise are stretch rows. The model's SFDR is model.sfdr_db,
+a 1024-sample sine on the model alone, from the sign-off run. The
+transistors' SFDR is not a sign-off figure. It comes from ``make
+spectrum`` on commit 8aa364a (64 samples at 9.69 MHz, where the model reads
+60.38 dB on the same record), section 9 and doc/spectrum.rst. Output noise
+is a .noise estimate of the hold phase plus the sampled kT/C, because
+ngspice has no periodic noise analysis. The model agreement row compares the
+model with a whole-circuit transient at each corner.
+
+The same run took 356 s of wall time and 24.2 CPU-minutes on 8 cores for
+the whole of ``.ci/run``, against 1025 s and 115 CPU-minutes on commit
+aa0a223. The transient benches run at the largest step that keeps their
+typical figures within a tenth of their rows' margins
+(doc/transient_steps.rst), and the trim search runs 560 ns in place of
+720 ns. ``make check`` prints each bench's time from its run folders, as
+below for this run. Each time spans the oldest to the newest file of each
+run folder, which is close to the run's CPU time, since each ngspice
+process runs on one thread and each run had a core of its own.
+
+===========  ====  =======  =====
+Bench        Runs  Minutes  Share
+===========  ====  =======  =====
+model        3     7.7      35.1%
+function     3     3.3      15.1%
+function_tt  1     2.9      13.0%
+trim         10    2.7      12.4%
+startup      3     1.8      8.3%
+flow         1     1.0      4.8%
+settle       3     0.7      3.1%
+the rest     32    1.8      8.2%
+all          56    21.9     100%
+===========  ====  =======  =====
 
 The drawn amplifier has its own configuration, signoff/amplifier.toml, in
 which the stability row is judged on the extracted core at every corner with
@@ -254,17 +282,17 @@ same run.
 ======  =============  ==========
 Corner  Phase margin   Unity gain
 ======  =============  ==========
-tt      64.88 deg      299 MHz
-slow    70.10 deg      150 MHz
-fast    64.58 deg      341 MHz
+tt      70.67 deg      214 MHz
+slow    75.40 deg      103 MHz
+fast    70.49 deg      247 MHz
 ======  =============  ==========
 
 The plots below are made by ``make plots`` from the run folders of the
-same sign-off run, with scripts/plot_curves.py: settle and loop at fast,
-the corner of their worst figures, and the trim reads of all ten samples
-at typical. The lower panel of the step plot is the output less its value
-at the end of each stretched hold, with the 2 mV band shaded and the 22 ns
-read marked.
+same sign-off run, with scripts/plot_curves.py: settle at slow and loop at
+fast, the corners of their worst figures, and the trim reads of all ten
+samples at typical. The lower panel of the step plot is the output less the
+final value that the settle bench measured for each stretched hold, with
+the 2 mV band shaded and the 22 ns read marked.
 
 .. image:: held_step.png
    :width: 480
@@ -287,42 +315,40 @@ serve, because the first pair's own noise does not fall with it, and the
 1.8 to 2.4 times gm1 that the row would need leaves 41 to 50 deg of phase
 margin at fast by the plan's estimate, which was not simulated.
 
-The figures below come from ``signoff sim signoff/aloholdr.toml BENCH
---corner CORNER`` runs of the noise and loop benches on commit 288edae,
-with the core as in the table above (amplifier extracted, with its well
-junctions, and bias, sampler and clkgen schematic).
+The sign-off run of section 6 gave the noise and loop figures below at each
+corner.
 
 ======  =========  ============  ============  ==========  ============
 Corner  OTA noise  Sampled kT/C  Output noise  Unity gain  Phase margin
 ======  =========  ============  ============  ==========  ============
-tt      185.2 uV   91.0 uV       206.4 uV      209 MHz     70.92 deg
-slow    199.8 uV   80.2 uV       215.3 uV      103 MHz     74.98 deg
-fast    191.5 uV   99.4 uV       215.8 uV      241 MHz     70.79 deg
+tt      186.8 uV   91.0 uV       207.8 uV      214 MHz     70.67 deg
+slow    202.7 uV   80.2 uV       218.0 uV      103 MHz     75.40 deg
+fast    192.9 uV   99.4 uV       217.0 uV      247 MHz     70.49 deg
 ======  =========  ============  ============  ==========  ============
 
-The worst output noise, 215.8 uV at fast, is 34.2 uV under the 250 uV row.
-The same commit gave the other loop, gain and settling rows below, each
-from its own bench at each corner in the same way.
+The worst output noise, 218.0 uV at slow, is 32.0 uV under the 250 uV row.
+The start-up mend's four-times bias masters add about 2 uV at slow against
+the runs of the hold load alone (215.3 uV on commit 288edae). The same
+sign-off run gave the other loop, gain and settling rows below.
 
 ============================  ==========  ==========  ==========  ===============
 Figure                        tt          slow        fast        Limit
 ============================  ==========  ==========  ==========  ===============
-CM loop phase margin          84.39 deg   86.08 deg   82.10 deg   at least 55 deg
-Level loop margin             64.59 deg   72.62 deg   61.29 deg   at least 55 deg
-Open-loop gain                61.18 dB    55.97 dB    60.80 dB    at least 50 dB
-Settling error, 22 ns         0.0004 mV   0.0012 mV   0.0013 mV   at most 2 mV
+CM loop phase margin          83.88 deg   86.02 deg   81.13 deg   at least 55 deg
+Level loop margin             62.41 deg   71.40 deg   59.86 deg   at least 55 deg
+Open-loop gain                62.30 dB    56.73 dB    61.96 dB    at least 50 dB
+Settling error, 22 ns         0.0030 mV   0.0106 mV   0.0037 mV   at most 2 mV
 ============================  ==========  ==========  ==========  ===============
 
-At slow the held output stays within 2 mV of its final value from 11.3 ns
-after the hold edge, against 7.1 ns on commit d5cbbe1 without the added
-load, in the settle bench's waveform. function_tt gave 2.18 mV at tt,
-function 1.86 mV at slow, startup 147.9 ns at slow and the model bench 0.37
-mV of held error at slow, close to the figures of section 6. In track the
-output short leaves up to 7.5 mV of the last held value at the next hold
-edge at slow, against 1.0 mV on commit d5cbbe1, because its switch
-conducts weakly at mid-rail there and now discharges 0.65 pF more on each
-side. The flip-around hold does not depend on the output's starting value,
-and neither function row moved.
+The level loop at fast keeps the smallest margin of any row, 4.86 degrees.
+At slow, on commit 288edae, the held output stayed within 2 mV of its final
+value from 11.3 ns after the hold edge, against 7.1 ns on commit d5cbbe1
+without the added load, in the settle bench's waveform. In track the output
+short leaves up to 7.5 mV of the last held value at the next hold edge at
+slow, against 1.0 mV on commit d5cbbe1, because its switch conducts weakly
+at mid-rail there and now discharges 0.65 pF more on each side. The
+flip-around hold does not depend on the output's starting value, and
+neither function row moved.
 
 7. Control logic
 ----------------
@@ -378,8 +404,7 @@ capacitors sit in a field of two rows symmetric about the axis, the OTA's
 hold loads in the top row.
 Magic's full rules and the kit's KLayout deck find no error, and LVS
 matches, in the sign-off run of section 6. The area that LVS reports is
-16575 um2 (72.6 x 228.3 um) in ``signoff run signoff/amplifier.toml`` on
-commit 288edae, which gave SIGNOFF PASS, against 15304 um2 before the hold
+16575 um2 (72.6 x 228.3 um) in that run, against 15304 um2 before the hold
 loads.
 
 .. image:: amplifier_layout.png
@@ -478,33 +503,32 @@ transient on the same two full-scale steps (up to +0.5 V, then down to
 22 ns after the hold edges as model.held_error_mv. Last it runs the model
 alone on a 1024-sample coherent sine at 9.98 MHz (bin 511) of 0.5 V
 differential amplitude and prints model.sfdr_db. The figures below come
-from ``signoff sim signoff/aloholdr.toml model --corner X`` at each corner on
-commit 264c420. Every figure that the plate table leaves alone is the same
-as in the sign-off run of section 6. C_p is given over the input range of
-0.65 to 1.15 V, and the track delay at mid-rail.
+from the model bench of the sign-off run of section 6, at each corner. C_p
+is given over the input range of 0.65 to 1.15 V, and the track delay at
+mid-rail.
 
 ==================  ================  ================  ================
 Figure              tt                slow              fast
 ==================  ================  ================  ================
-Gain A0             61.21 dB          55.99 dB          60.85 dB
-Unity gain          299.2 MHz         150.2 MHz         340.7 MHz
-Phase margin        64.88 deg         70.10 deg         64.58 deg
-beta                0.871             0.884             0.856
-Slew rate           0.182 V/ns        0.073 V/ns        0.222 V/ns
-Offset V_os         0.169 mV          -0.339 mV         0.247 mV
-Trim step           1.236 mV          0.831 mV          1.724 mV
-a2                  -7.3e-5 /V        -2.9e-4 /V        -5.5e-5 /V
-a3                  -1.16e-3 /V2      8.8e-4 /V2        -1.42e-3 /V2
-Sampling gain       0.99840           0.99913           0.99859
-Aperture            0.269 ns          0.356 ns          0.229 ns
+Gain A0             62.34 dB          56.77 dB          62.02 dB
+Unity gain          213.7 MHz         102.9 MHz         246.5 MHz
+Phase margin        70.67 deg         75.40 deg         70.49 deg
+beta                0.870             0.883             0.856
+Slew rate           0.116 V/ns        0.052 V/ns        0.133 V/ns
+Offset V_os         0.200 mV          0.173 mV          0.236 mV
+Trim step           1.228 mV          0.825 mV          1.713 mV
+a2                  3.2e-6 /V         3.4e-6 /V         1.9e-5 /V
+a3                  -1.20e-3 /V2      1.53e-3 /V2       -1.41e-3 /V2
+Sampling gain       0.99842           0.99893           0.99860
+Aperture            0.263 ns          0.349 ns          0.229 ns
 R_TG                7.5 to 33.2 ohm   8.3 to 121.1 ohm  6.7 to 15.3 ohm
 R_p1e               24.3 ohm          48.9 ohm          18.3 ohm
 C_s                 1.013 pF          1.140 pF          0.894 pF
 C_p                 0.393 to 0.417    0.292 to 0.361    0.446 to 0.458
                     pF                pF                pF
 Track delay         124.3 ps          184.6 ps          104.4 ps
-Held error          0.039 mV          0.343 mV          0.042 mV
-SFDR                75.01 dB          60.15 dB          80.56 dB
+Held error          0.304 mV          0.280 mV          0.030 mV
+SFDR                74.95 dB          60.13 dB          80.63 dB
 ==================  ================  ================  ================
 
 The agreement holds because the terms that set the held value at 22 ns,
@@ -524,16 +548,16 @@ near-Nyquist sine as the sampler alone in track, at every corner
 (doc/spectrum.rst, section 4).
 
 scripts/sfdr_terms.py reruns the model's sine with each term removed. On
-the model_params.txt of the runs above it gave the figures below.
+the model_params.txt of the same runs it gave the figures below.
 
 ===========================  ===========  ===========  ===========
 Case                         tt           slow         fast
 ===========================  ===========  ===========  ===========
-As characterised             75.01 dB     60.15 dB     80.56 dB
-R_TG held at its mean        82.56 dB     82.80 dB     81.01 dB
-C_p held at its mean         74.29 dB     60.46 dB     80.20 dB
+As characterised             74.95 dB     60.13 dB     80.63 dB
+R_TG held at its mean        82.24 dB     80.34 dB     81.08 dB
+C_p held at its mean         74.24 dB     60.43 dB     80.27 dB
 Static polynomial removed    75.84 dB     60.16 dB     90.41 dB
-All three                    257.91 dB    208.68 dB    268.63 dB
+All three                    266.62 dB    162.04 dB    254.66 dB
 ===========================  ===========  ===========  ===========
 
 SFDR near Nyquist is set by the input switch's resistance against the
@@ -547,26 +571,26 @@ would remove it.
 
 ``make spectrum`` runs a coherent near-Nyquist sine of 64 held samples on
 the macro, with the amplifier extracted, and the model on the same record
-at each corner (doc/spectrum.rst). On commit 264c420 it gave the figures
+at each corner (doc/spectrum.rst). On commit 8aa364a it gave the figures
 below, the transistors beside the model.
 
 ======  ===========  ===========  ===========  ===========
 Corner  SFDR         SFDR         SNDR         SNDR
         transistors  model        transistors  model
 ======  ===========  ===========  ===========  ===========
-tt      75.47 dB     75.22 dB     75.43 dB     75.17 dB
-slow    61.02 dB     60.41 dB     57.96 dB     57.72 dB
-fast    83.72 dB     80.59 dB     83.68 dB     80.49 dB
+tt      75.46 dB     75.16 dB     75.42 dB     75.16 dB
+slow    60.00 dB     60.38 dB     56.92 dB     57.72 dB
+fast    83.74 dB     80.66 dB     83.71 dB     80.64 dB
 ======  ===========  ===========  ===========  ===========
 
 The model is within 1 dB of the transistors' SFDR at tt and slow, and
-3.13 dB low at fast. Its held gain near Nyquist is 0.14 to 0.30% above the
-transistors', because in hold the moving input drives current into the
-bottom plates through the open input switches, and the flip-around switches
-carry it to the outputs. The model has no such term. At fast the
-transistors' held charge and the model agree on the cube term, the
-transistors' output then gains 1.1 dB in hold, and the model's hold loses
-about 2 dB (doc/spectrum.rst, section 5).
+3.08 dB low at fast, which signoff/pending lists. Its held gain near
+Nyquist is 0.13 to 0.26% above the transistors', because in hold the moving
+input drives current into the bottom plates through the open input
+switches, and the flip-around switches carry it to the outputs. The model
+has no such term. At fast the transistors' held charge and the model agree
+on the cube term, the transistors' output then gains about 1 dB in hold,
+and the model's hold loses about 2 dB (doc/spectrum.rst, section 5).
 
 The circuit fault pmos_gates_swapped (tests/faults/pmos_gates_swapped.patch)
 swaps the stage-2 PMOS cascode and load gates at the amplifier's instance
@@ -605,18 +629,15 @@ with its own mismatch draw.
 11. Open items
 --------------
 
-signoff/pending lists the one open item, the input switch's resistance
-spread over the input range, which misses the plan's 30% (section 9 and
-doc/sampler_track.rst). Output noise, a stretch row, is met at 215.8 uV
-against 250 uV in the runs of section 6.1, which are not yet a whole
-sign-off run. The trim range at slow is about 12.5 mV, which no row
-judges. The routed wires of thctl and the junctions of its cells are not in
-the transistor netlist.
+signoff/pending lists two open items. The input switch's resistance spread
+over the input range misses the plan's 30% (section 9 and
+doc/sampler_track.rst). The model's SFDR on a near-Nyquist record is 3.08 dB
+below the transistors' at fast (80.66 against 83.74 dB), outside the 1 dB
+that the plan asks, and within 1 dB at tt and slow. The model lacks the
+current that the moving input drives into the bottom plates in hold, which
+the flip-around switches carry to the outputs (section 9 and
+doc/spectrum.rst).
 
-The model's SFDR on a near-Nyquist record is 3.13 dB below the transistors'
-at fast (80.59 against 83.72 dB), outside the 1 dB that the plan asks, and
-within 1 dB at tt and slow. The model lacks the current that the moving
-input drives into the bottom plates in hold, which the flip-around switches
-carry to the outputs (section 9 and doc/spectrum.rst). At slow the output
-common mode is still 53 mV above vcm 1.75 us after release, so the
-transistor record there starts late (doc/spectrum.rst, section 2).
+The trim range at slow is 11.5 to 12.9 mV (section 5), which no row judges,
+since the trim rows are set at typical. The routed wires of thctl and the
+junctions of its cells are not in the transistor netlist.

@@ -40,25 +40,24 @@ record does not settle.
 ---------------------
 
 The Makefile names the wait of each corner (SPECTRUM_WAIT_TT, _SLOW and
-_FAST). A first run at slow, 128 samples from the first hold after init, set
-them. At tt and fast the output common mode falls from 28 and 25 mV above
-vcm at the first hold to a steady pattern of 9 to 18 mV by the fifth, which
-moves with the signal and repeats, so the record starts 6 cycles after the
-first hold. At slow the output common mode starts 178 mV above vcm and falls
-slowly, to 77 mV at the 17th hold and to between 42 and 60 mV after the
-35th, where it still wanders. Harmonic fits of 64-sample windows of the
-first run gave an SFDR within 0.2 dB of 60.9 dB from the 17th hold on. The record at slow starts 32
-cycles after the first hold, 1.75 us after release. The slow start-up of
-the common mode is the open item of the architecture's section 12.
+_FAST), six cycles at every corner. On the circuits before the common-mode
+start-up mend (commit 264c420), a first run at slow of 128 samples from
+the first hold after init showed the output common mode starting 178 mV
+above vcm and still 42 to 60 mV above it after the 35th hold, and that
+corner waited 32 cycles. With the mend (datasheet, section 4) the first
+judged hold of the runs below held its common mode 15.6, 11.6 and 20.6 mV
+above vcm at tt, slow and fast, and the last 5.9, 3.0 and 9.6 mV, a pattern
+that moves with the signal.
 
 3. Results
 ----------
 
-The figures below come from one ``make spectrum`` on commit 264c420. The
-commands it ran are::
+The figures below come from the three commands below, run at once on
+commit 8aa364a, with ``python3 scripts/spectrum.py --read --wait tt=6 --wait
+slow=6 --wait fast=6`` collecting their lines, as ``make spectrum`` does::
 
     signoff sim spectrum/aloholdr_spectrum.toml spectrum --corner tt -D samples=64 -D wait=6 -j 1 --out build/spectrum/tt
-    signoff sim spectrum/aloholdr_spectrum.toml spectrum --corner slow -D samples=64 -D wait=32 -j 1 --out build/spectrum/slow
+    signoff sim spectrum/aloholdr_spectrum.toml spectrum --corner slow -D samples=64 -D wait=6 -j 1 --out build/spectrum/slow
     signoff sim spectrum/aloholdr_spectrum.toml spectrum --corner fast -D samples=64 -D wait=6 -j 1 --out build/spectrum/fast
 
 The transistor and model figures of the same record are listed below.
@@ -67,15 +66,15 @@ The transistor and model figures of the same record are listed below.
 Corner  SFDR         SFDR         Model less   SNDR         SNDR         Held gain    Held gain
         transistors  model        transistors  transistors  model        transistors  model
 ======  ===========  ===========  ===========  ===========  ===========  ===========  ==========
-tt      75.47 dB     75.22 dB     -0.24 dB     75.43 dB     75.17 dB     0.99579      0.99715
-slow    61.02 dB     60.41 dB     -0.61 dB     57.96 dB     57.72 dB     0.99441      0.99739
-fast    83.72 dB     80.59 dB     -3.13 dB     83.68 dB     80.49 dB     0.99597      0.99725
+tt      75.46 dB     75.16 dB     -0.29 dB     75.42 dB     75.16 dB     0.99595      0.99728
+slow    60.00 dB     60.38 dB     +0.38 dB     56.92 dB     57.72 dB     0.99484      0.99747
+fast    83.74 dB     80.66 dB     -3.08 dB     83.71 dB     80.64 dB     0.99612      0.99739
 ======  ===========  ===========  ===========  ===========  ===========  ===========  ==========
 
-The largest spur is the third harmonic (bin 29) on both at tt and fast. At
-slow it is the fifth (bin 27) on the transistors and the third on the
-model, 0.3 dB apart on the model. The model agrees within 1 dB at tt and
-slow, and misses by 3.13 dB at fast, where it reads low (section 5).
+The largest spur is the third harmonic (bin 29) on both at every corner.
+The model agrees within 1 dB at tt and slow, and misses by 3.08 dB at
+fast, where it reads low (section 5). signoff/pending lists that
+difference.
 
 The model bench inside each run printed the figures below, the same as
 ``signoff sim signoff/aloholdr.toml model --corner X`` on the same commit.
@@ -85,16 +84,19 @@ from the 64-sample record's.
 ======  ===============  =================  ==========================
 Corner  model.sfdr_db    model.held_error   CPU-minutes of the corner
 ======  ===============  =================  ==========================
-tt      75.01 dB         0.039 mV           24.6
-slow    60.15 dB         0.343 mV           34.6
-fast    80.56 dB         0.042 mV           23.1
+tt      74.95 dB         0.304 mV           23.5
+slow    60.13 dB         0.280 mV           26.0
+fast    80.63 dB         0.030 mV           24.6
 ======  ===============  =================  ==========================
 
-The CPU-minutes are the bench's own count of its process and its children,
-of which the macro's sine took 20.9, 31.2 and 19.1. The whole ``make
-spectrum`` took 82.4 CPU-minutes and 47.7 minutes of wall time on a machine
-shared with other work, which slowed the slow corner. The 6.5 us run at
-slow of section 2 took 31.0 CPU-minutes, 0.26 s of CPU a simulated ns.
+The CPU-minutes are the bench's own count of its process and its children.
+Each corner took 24 to 26 minutes of wall time, the three at once on an
+8-core machine with other runs beside them.
+
+On commit 264c420, before the start-up mend and the OTA's hold load, the
+same bench gave 75.47, 61.02 and 83.72 dB on transistors and 75.22, 60.41
+and 80.59 dB on the model, with the slow record starting 32 cycles after
+the first hold.
 
 4. Where the distortion arises
 ------------------------------
@@ -103,17 +105,20 @@ The bench also reads two records of the macro that the model does not
 print. The track record is the bottom plate less the summing node 0.5 ns
 before each p1e fall, while both switches conduct. The held charge is the
 bottom plate less the summing node over beta at the read, which stays
-within 10 uV through each hold. Their SFDR, with that of the output, follows.
+within 10 uV through each hold. Their SFDR in the runs of section 3, with
+that of the output, follows.
 
 ======  =============  ===========  ===========
 Corner  Track record   Held charge  Output
 ======  =============  ===========  ===========
-tt      76.06 dB       75.58 dB     75.47 dB
-slow    60.35 dB       60.24 dB     61.02 dB
-fast    90.65 dB       82.64 dB     83.72 dB
+tt      76.07 dB       75.20 dB     75.46 dB
+slow    60.35 dB       59.91 dB     60.00 dB
+fast    90.65 dB       82.84 dB     83.74 dB
 ======  =============  ===========  ===========
 
-The sampler alone in track, with its phases as DC levels and the same sine,
+The probes in the rest of this section were made on commit 264c420, before
+the start-up mend and the OTA's hold load, whose track records read the
+same within 0.01 dB. The sampler alone in track, with its phases as DC levels and the same sine,
 gave 76.1, 60.4 and 90.7 dB for the third harmonic of the plate less the
 summing node, so the track record is the sampler's own. The model's track
 equation, with the plate parasitic C_p(v) of the datasheet's section 9 and
@@ -139,12 +144,14 @@ capacitance. The model has no such term.
 5. Open
 -------
 
-At fast the model reads 80.59 dB against 83.72 dB. Its SFDR there is set by
+At fast the model reads 80.66 dB against 83.74 dB in the runs of section 3
+(80.59 against 83.72 dB on commit 264c420). Its SFDR there is set by
 its static polynomial, mostly the cube of the held charge (the p1e switch's
 channel charge splitting through the input switch), and the model reads
 90.41 dB without it (datasheet, section 9). That cube and the track
 predict about 82.5 dB for the held charge, and the transistors' held charge
-reads 82.64 dB. From there the transistors' output gains 1.1 dB in hold,
+read 82.64 dB on commit 264c420 (82.84 dB in section 3). From there the
+transistors' output gains about 1 dB in hold,
 where the voltage across the flip-around switches acts, while the model's
 hold adds the amplifier's own cube in phase with the charge's and loses
 about 2 dB. Modelling that voltage needs the current into the bottom plate

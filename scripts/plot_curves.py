@@ -22,6 +22,9 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from aloholdr import measure, waveform  # noqa: E402
+
 
 class PlotError(Exception):
     """A missing or unreadable data file."""
@@ -119,9 +122,18 @@ def plot_step(folder, out, title):
     upper.legend(loc="upper right", fontsize="small")
     upper.set_title(title, fontsize="medium")
 
+    # Take each final value from the settle bench's own measurement, whose
+    # window ends before the next track phase starts to move the output.
+    try:
+        judged = measure.settling(waveform.read(find(folder, "wave.txt"), ("clkpin", "pd", "vin", "vout")))
+    except (measure.MeasureError, waveform.WaveformError) as error:
+        raise PlotError(str(error)) from None
     for number, (edge, end) in enumerate(holds):
         inside = (time > edge) & (time < end)
-        final = vout[inside][-1]
+        finals = [hold.final for hold in judged.holds if abs(hold.edge - edge) < 1e-9]
+        if not finals:
+            raise PlotError(f"the settle measurement judged no hold at {edge * 1e9:.1f} ns")
+        final = finals[0]
         lower.plot((time[inside] - edge) * 1e9, (vout[inside] - final) * 1e3,
                    color=COLOURS[number % len(COLOURS)], label=f"hold at {edge * 1e9:.1f} ns")
     lower.axhspan(-SETTLE_BAND, SETTLE_BAND, color="0.9")
