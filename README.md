@@ -37,14 +37,11 @@ procedure sets the trim code by a search on the output sign.
 ## 1. Results
 
 The figures below follow section 6 of the datasheet and come from one
-`.ci/run` on a clean clone of commit c2193b5 (2026-12-25). Its `signoff
+`.ci/run` on a clean clone of commit 23f88a7 (2026-12-25). Its `signoff
 run` gave SIGNOFF PASS for signoff/aloholdr.toml and SIGNOFF PASS for
-signoff/amplifier.toml. The whole of `.ci/run` took 1124 s of wall time
-and 126.8 CPU-minutes on 8 cores. A second `.ci/run` on a clean clone of
-commit 54870f1, whose later changes touch only documents, a test case's
-file name and the model runner's input checks, gave the same value for every
-row of both configurations (values.csv compared), SIGNOFF PASS for both, in
-1000 s and 116.1 CPU-minutes.
+signoff/amplifier.toml. The whole of `.ci/run` took 356 s of wall time and
+24.2 CPU-minutes on 8 cores. The commits after it change only documents,
+the datasheet's plots and their script.
 
 Every transistor figure was simulated with the amplifier (ota, trimres and
 cmfb) extracted from its GDS, capacitance only, with the well junctions that
@@ -53,26 +50,29 @@ of the OpenROAD flow. bias, sampler and clkgen are schematic with estimated
 wire loads, which is why signoff's own table calls these rows "met on the
 schematic". The Source column says "extracted core" for this mix. Worst is
 the worst value over the corners or mismatch samples that the row names,
-and Corner is where it fell.
+and Corner is where it fell. The two rows startup_first_sample and
+startup_common_mode are the project's own, in signoff/aloholdr.toml.
 
 | Row | Figure | Limit | Worst | Corner | Source | Status |
 |---|---|---|---|---|---|---|
-| settling | settle.error_mv | at most 2 mV | 0.0022 mV | fast | extracted core | met |
-| gain | ota_ac.gain_db | at least 50 dB | 55.97 dB | slow | extracted core | met |
-| stability | loop.phase_margin_deg | at least 55 deg | 64.58 deg | fast | extracted core | met |
-| cm_stability | cm_loop.phase_margin_deg | at least 55 deg | 79.42 deg | fast | extracted core | met |
-| level_stability | level_loop.phase_margin_deg | at least 55 deg | 61.17 deg | fast | extracted core | met |
-| trim_residual | trim.offset_after_mv | at most 1.5 mV | 1.07 mV | tt, sample 4 of 10 | extracted core | met |
-| trim_range_positive | trim.range_positive_mv | at least 15 mV | 17.59 mV | tt, sample 7 of 10 | extracted core | met |
-| trim_range_negative | trim.range_negative_mv | at least 15 mV | 17.58 mV | tt, sample 7 of 10 | extracted core | met |
-| startup | startup.time_ns | at most 200 ns | 147.9 ns | slow | extracted core | met |
-| power | power.track_mw | at most 7 mW | 2.41 mW | tt | extracted core | met |
+| settling | settle.error_mv | at most 2 mV | 0.0106 mV | slow | extracted core | met |
+| gain | ota_ac.gain_db | at least 50 dB | 56.73 dB | slow | extracted core | met |
+| stability | loop.phase_margin_deg | at least 55 deg | 70.49 deg | fast | extracted core | met |
+| cm_stability | cm_loop.phase_margin_deg | at least 55 deg | 81.13 deg | fast | extracted core | met |
+| level_stability | level_loop.phase_margin_deg | at least 55 deg | 59.86 deg | fast | extracted core | met |
+| trim_residual | trim.offset_after_mv | at most 1.5 mV | 1.02 mV | tt, sample 4 of 10 | extracted core | met |
+| trim_range_positive | trim.range_positive_mv | at least 15 mV | 17.57 mV | tt, sample 5 of 10 | extracted core | met |
+| trim_range_negative | trim.range_negative_mv | at least 15 mV | 17.82 mV | tt, sample 7 of 10 | extracted core | met |
+| startup | startup.time_ns | at most 200 ns | 145.9 ns | every corner | extracted core | met |
+| startup_first_sample | startup.first_error_mv | at most 2 mV | 0.022 mV | fast | extracted core | met |
+| startup_common_mode | startup.first_common_mv | at most 50 mV | 16.66 mV | slow | extracted core | met |
+| power | power.track_mw | at most 7 mW | 2.59 mW | tt | extracted core | met |
 | powerdown_current | powerdown.current_ua | at most 2 uA | 0.83 uA | fast | extracted core | met |
-| function_typical | function_tt.error_mv | at most 3.9 mV | 2.18 mV | tt | extracted core | met |
-| function | function.error_mv | at most 3.9 mV | 1.87 mV | slow | extracted core | met |
-| model_agreement | model.held_error_mv | at most 2 mV | 0.34 mV | slow | model against extracted core | met |
-| sfdr (stretch) | model.sfdr_db | at least 56 dB | 61.06 dB | slow | model | met, printed only |
-| noise (stretch) | noise.output_uv | at most 250 uV | 271.1 uV | slow | extracted core, .noise estimate | missed, printed only |
+| function_typical | function_tt.error_mv | at most 3.9 mV | 2.12 mV | tt | extracted core | met |
+| function | function.error_mv | at most 3.9 mV | 1.70 mV | tt | extracted core | met |
+| model_agreement | model.held_error_mv | at most 2 mV | 0.30 mV | tt | model against extracted core | met |
+| sfdr (stretch) | model.sfdr_db | at least 56 dB | 60.13 dB | slow | model | met, printed only |
+| noise (stretch) | noise.output_uv | at most 250 uV | 217.96 uV | slow | extracted core, .noise estimate | met, printed only |
 | logic_bench | logic.failures | at most 0 | 0 | one run | RTL in Icarus | met |
 | logic_reset | logic.reset_unknowns | at most 0 | 0 | one run | RTL in Icarus | met |
 | logic_setup | flow.setup_slack_ns | at least 0 ns | 21.92 ns | slow Liberty | routed logic, OpenSTA | met |
@@ -81,28 +81,43 @@ and Corner is where it fell.
 
 signoff/amplifier.toml judges the drawn amplifier alone. In the same run
 Magic's full rules and the kit's KLayout deck found no DRC error, LVS
-matched, the area that LVS printed was 15304 um2, and the stability row on
-the extracted core gave 64.88 deg at tt, 70.10 deg at slow and 64.58
-deg at fast, with unity gains of 299, 150 and 341 MHz.
+matched, the area that LVS printed was 16575 um2, and the stability row on
+the extracted core gave 70.67 deg at tt, 75.40 deg at slow and 70.49 deg
+at fast, with unity gains of 214, 103 and 247 MHz. Each OTA output carries
+a 0.65 pF MIM load in hold, which lowers the OTA's noise (datasheet,
+section 6.1).
 
 Checks that this run did not apply: the Liberty checks liberty, arcs,
 logic and reference (the macro has no Liberty view, and signoff's logic
 check is one of them, not the logic bench), goals (none are set), the
 amplifier's LEF check (it is handed over with no LEF), the amplifier
-configuration's rebuilt check (it lists no rebuilt file), and the lock check, which compares the limits files with
-the locked copies kept beside the project and reported N/A in the clone,
-which has nothing beside it. In the working checkout, `signoff run
-signoff/aloholdr.toml --only lock` and `signoff run signoff/amplifier.toml
---only lock` passed.
+configuration's rebuilt check (it lists no rebuilt file), and the lock
+check, which compares the limits files with the locked copies kept beside
+the project and reported N/A in the clone, which has nothing beside it. In
+the working checkout on commit 23f88a7, `signoff run signoff/aloholdr.toml
+--only lock` and `signoff run signoff/amplifier.toml --only lock` passed.
+The lock's limits files for sampler, bias, clkgen and the macro are copied
+into signoff/, and no configuration includes them yet, because those blocks
+are not drawn.
 
 The noise figure is a .noise estimate of the hold phase plus sampled kT/C,
 since ngspice has no periodic noise analysis. The four planted faults
 (cascode_to_vss and pmos_gates_swapped on gain, thctl_early_release on the
 logic bench, and crossed_cascode_drains on the amplifier's LVS) were caught
-in the same run. signoff/pending lists the one measured miss that stays
-open, the input switch's resistance spread. The trim bench is the largest
-part of the CPU time, because each of its ten mismatch samples simulates the
-whole extracted macro for 720 ns.
+in the same run. signoff/pending lists two measured misses that stay open:
+the input switch's resistance spread, and the model's SFDR at fast, which
+reads 80.66 dB against the transistors' 83.74 dB on the same near-Nyquist
+record (`make spectrum` on commit 8aa364a, doc/spectrum.rst). At tt and
+slow the model is within 1 dB of the transistors (75.16 against 75.46 dB,
+60.38 against 60.00 dB).
+
+`make check` ends by printing the time that each bench took, from its run
+folders. In this run the model bench took 35% of the bench time, function
+15%, function_tt 13%, trim 12% and startup 8% (datasheet, section 6). Each
+transient bench runs at the largest maximum step at which a typical run
+keeps its figure within a tenth of its row's margin, and the trim search
+runs nine reads in 560 ns (doc/transient_steps.rst). The clean-clone run of
+commit aa0a223, before these changes, took 115 CPU-minutes and 1025 s.
 
 ## 2. Commands
 
@@ -121,7 +136,8 @@ checks the gate netlist against cells/thctl_gates.v, takes it through the
 OpenROAD flow to the routed netlist, draws the amplifier's GDS with
 layout/amplifier.py and its well junctions with layout/wells.py, runs
 `signoff run` on every configuration in signoff/ (aloholdr.toml and
-amplifier.toml) and prints signoff/pending once. The sign-off command
+amplifier.toml), prints signoff/pending once and then the time each bench
+took. The sign-off command
 `signoff` is a tool that the project needs and does not contain. Its last
 line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that everything that failed is listed in signoff/pending, which `make check`
@@ -165,6 +181,6 @@ Targets outside CI:
 | crossings | the configuration of the passive crossings, outside CI |
 | spectrum | the configuration of the spectrum bench, outside CI |
 | tests | unit tests, test cases and planted faults |
-| doc | datasheet, design review, failure notes, sweep, crossing and noise records, plots |
+| doc | datasheet, design review, failure notes, sweep, crossing, noise, spectrum and transient step records, plots |
 
 The datasheet is doc/datasheet.rst.
