@@ -294,9 +294,14 @@ def main(argv=None):
     except (CharacteriseError, BenchError, model.ModelError, ValueError, OSError) as error:
         print(f"model_bench: {error}", file=sys.stderr)
         return 1
+    print_figures(figures)
+    return 0
+
+
+def print_figures(figures):
+    """'name = number' lines on stdout, integers as they are."""
     for name, value in figures.items():
         print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6g}")
-    return 0
 
 
 if __name__ == "__main__":

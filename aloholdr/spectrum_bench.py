@@ -225,8 +225,7 @@ def main(argv=None):
     except (CharacteriseError, BenchError, model.ModelError, ValueError, OSError) as error:
         print(f"spectrum_bench: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6g}")
+    model_bench.print_figures(figures)
     return 0
 
 
