@@ -131,6 +131,19 @@ slow    75.5 deg      0.470     0.00065     0.502 to 0.502  0.502
 fast    70.5 deg      0.461     0.00073     0.500 to 0.500  0.500
 ======  ============  ========  ==========  ==============  ==========
 
+With the OTA's hold load added, the same benches on commit 90a8b1a gave
+the figures below. The load sits on the outputs in track too, so the track
+loop's unity gain falls and its margin rises.
+
+======  ============  ========  ==========  ==============  ==========
+Corner  Track margin  Charge    vctl share  cm_step ratios  cm_step
+                      division  in track    1 to 4          mean ratio
+======  ============  ========  ==========  ==============  ==========
+tt      76.3 deg      0.466     0.00082     0.500 to 0.500  0.500
+slow    75.8 deg      0.470     0.00079     0.502 to 0.502  0.502
+fast    77.8 deg      0.461     0.00086     0.500 to 0.501  0.501
+======  ============  ========  ==========  ==============  ==========
+
 The charge division read 0.473 at slow on the cells of d5cbbe1 too, whose
 refresh reached about half its step in a phase at slow (doc/failures.rst,
 note 23), so the division alone does not show the loop's rate. cm_step

@@ -142,7 +142,8 @@ fast    145.9 ns          0.022 mV                 15.1 mV
 
 After init the common-mode error halves each cycle. benches/cm_step.sp
 steps vcm by 30 mV and reads the ratio of each cycle's common-mode move to
-the one before, 0.50 at every corner (doc/crossings.rst). The held common
+the one before, 0.500 to 0.502 at the three corners on commit 90a8b1a
+(doc/crossings.rst). The held common
 mode settles 11 mV (slow), 15 mV (tt) and 21 mV (fast) above vcm in the
 start-up bench on commit ca05940, 9 to 13 mV above its value in track. The
 cause, likely channel charge of the CMFB switches on vctl, is not isolated.
