@@ -156,9 +156,9 @@ branches across the p-side first-stage load, a negative code across the
 n-side load, and +0 and -0 leave every branch off. Each branch is a pfet_01v8
 switch at the supply end and a chain of 8, 4, 2 or 1 equal res_high_po unit
 strips of about 19 kohm, so the weights are binary by construction. The
-transfer of four mismatch samples at typical is plotted below. In the
-sign-off run the full code of 15 steps moved the output by 17.58 to
-18.90 mV at typical, and the largest step was at most 1.12 times
+transfer of the ten mismatch samples at typical is plotted below. In the
+sign-off run of section 6 the full code of 15 steps moved the output by
+17.57 to 18.56 mV at typical, and the largest step was at most 1.10 times
 the mean step. The step follows the first stage's gain, so the range moves with the
 corner. The trim bench run at the other corners on the same ten fixed-seed mismatch
 samples (``signoff sim signoff/aloholdr.toml trim --corner slow`` and

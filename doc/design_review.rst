@@ -325,6 +325,7 @@ listed yet.
      - serious
      - A 0.65 pF cap_mim_m3_1 at each OTA output inside the amplifier,
        about 1.45 times the load in hold, paid for with spare settling
-       time. The loop's unity gain at slow is 103.5 MHz.
+       time. The loop's unity gain at slow is 103 MHz in the clean-clone
+       CI run of 23f88a7.
      - noise row at every corner with at least 15 uV of margin, and every
        stability and settling row (datasheet, section 6).
