@@ -89,7 +89,7 @@ Event                      Time
 =========================  ========
 p1e falls through 50%      0.27 ns
 p1 falls through 50%       0.72 ns
-p2 rises through 50%       1.27 ns
+p2 rises through 50%       1.28 ns
 =========================  ========
 
 The output is settled 22 ns after the hold edge, at the next stage's
