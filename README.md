@@ -40,8 +40,11 @@ The figures below follow section 6 of the datasheet and come from one
 `.ci/run` on a clean clone of commit 23f88a7 (2026-12-25). Its `signoff
 run` gave SIGNOFF PASS for signoff/aloholdr.toml and SIGNOFF PASS for
 signoff/amplifier.toml. The whole of `.ci/run` took 356 s of wall time and
-24.2 CPU-minutes on 8 cores. The commits after it change only documents,
-the datasheet's plots and their script.
+24.2 CPU-minutes on 8 cores. A second `.ci/run` on a clean clone of commit
+f67b623, whose code differs only in the model bench's figure printer and
+the datasheet's plot script, gave the same value for every row of both
+configurations (values.csv compared) and SIGNOFF PASS for both, in 356 s
+and 23.7 CPU-minutes. The one commit after it changes only this file.
 
 Every transistor figure was simulated with the amplifier (ota, trimres and
 cmfb) extracted from its GDS, capacitance only, with the well junctions that
