@@ -82,13 +82,8 @@ def macro_record(folder, shift=0.0, pd_at_read=False):
 
 
 @pytest.fixture
-def setting(tmp_path, monkeypatch):
-    def written(deck, outputs=()):
-        assert "model_steps.txt" in outputs
-        return ""
-
-    monkeypatch.setattr(characterise, "run_deck", written)
-    return characterise.Setting(CASES / "model_toy_header.sp", CASES / "model_toy_cells.sp", tmp_path, ROOT, VDD)
+def setting(toy_setting):
+    return toy_setting("model_steps.txt", VDD)
 
 
 def test_macro_reads_and_aperture(setting):

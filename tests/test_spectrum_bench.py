@@ -96,13 +96,8 @@ def macro_record(folder, shift=0.0, pd_at=None, p1e=True, drop=None, end=0.0):
 
 
 @pytest.fixture
-def setting(tmp_path, monkeypatch):
-    def written(deck, outputs=()):
-        assert "spectrum.txt" in outputs
-        return ""
-
-    monkeypatch.setattr(characterise, "run_deck", written)
-    return characterise.Setting(CASES / "model_toy_header.sp", CASES / "model_toy_cells.sp", tmp_path, ROOT, VDD)
+def setting(toy_setting):
+    return toy_setting("spectrum.txt", VDD)
 
 
 def test_macro_reads_held_values_and_aperture(setting):
