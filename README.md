@@ -44,7 +44,9 @@ signoff/amplifier.toml. The whole of `.ci/run` took 356 s of wall time and
 f67b623, whose code differs only in the model bench's figure printer and
 the datasheet's plot script, gave the same value for every row of both
 configurations (values.csv compared) and SIGNOFF PASS for both, in 356 s
-and 23.7 CPU-minutes. The one commit after it changes only this file.
+and 23.7 CPU-minutes. The commits after it change only this file and
+the shared fixture of two test files, after which `make tests` passed
+(504 tests) in the working checkout.
 
 Every transistor figure was simulated with the amplifier (ota, trimres and
 cmfb) extracted from its GDS, capacitance only, with the well junctions that
