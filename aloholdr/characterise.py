@@ -70,23 +70,31 @@ class Setting:
     vdd:     float
 
 
-def body_lines(path, root):
-    """A body without its title line and .end, with $ROOT made whole."""
+def body_lines(path, root, fields=None):
+    """A body without its title line and .end, with $ROOT and the given $FIELDS made whole."""
     try:
         lines = Path(path).read_text().splitlines()[1:]
     except OSError as error:
         raise CharacteriseError(f"body {path}: {error.strerror}") from None
-    return [line.replace("$ROOT", str(root)) for line in lines if line.strip().lower() != ".end"]
+    fields = {"$ROOT": str(root), **(fields or {})}
+    out = []
+    for line in lines:
+        if line.strip().lower() == ".end":
+            continue
+        for key in sorted(fields, key=len, reverse=True):
+            line = line.replace(key, fields[key])
+        out.append(line)
+    return out
 
 
-def write_deck(setting, body, name, above=()):
+def write_deck(setting, body, name, above=(), fields=None):
     """Header, cells, the lines above and the body, as NAME.sp in the folder."""
     for path in (setting.header, setting.netlist):
         if not Path(path).is_file():
             raise CharacteriseError(f"no file {path}")
     lines = [f"* {name} at {os.environ.get('SIGNOFF_CORNER', 'its corner')}, written by aloholdr.model_bench",
              f'.include "{Path(setting.header).resolve()}"', f'.include "{Path(setting.netlist).resolve()}"']
-    lines += list(above) + body_lines(Path(setting.root, body), setting.root) + [".end"]
+    lines += list(above) + body_lines(Path(setting.root, body), setting.root, fields) + [".end"]
     deck = Path(setting.folder, f"{name}.sp")
     deck.write_text("\n".join(lines) + "\n")
     return deck
@@ -622,6 +630,57 @@ def plate_table(levels, delays, rtg, r_p1e, c_s, source=SOURCE_OHM):
     return [(float(level), float(value)) for level, value in zip(levels, plate)]
 
 
+MIM_MODEL = "sky130_fd_pr__cap_mim_m3_1"
+
+
+def netlist_cards(text):
+    """Cards of a SPICE text, continuations joined, comments dropped."""
+    cards = []
+    for raw in text.splitlines():
+        line = raw.split("$", 1)[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not cards:
+                raise CharacteriseError("netlist starts with a continuation")
+            cards[-1] += " " + line[1:]
+        else:
+            cards.append(line)
+    return cards
+
+
+def sampling_capacitors(netlist, cell="sampler", plates=(("sump", "bpp"), ("sumn", "bpn"))):
+    """The instance name of each sampling capacitor in the cell, one a side.
+
+    The schematic names them, an extraction numbers them, so the name is
+    found by the MIM model and the two nets it joins.
+    """
+    try:
+        cards = netlist_cards(Path(netlist).read_text())
+    except OSError as error:
+        raise CharacteriseError(f"netlist {netlist}: {error.strerror}") from None
+    inside, found = False, {pair: [] for pair in plates}
+    for card in cards:
+        words = card.split()
+        head = words[0].lower()
+        if head == ".subckt":
+            inside = len(words) > 1 and words[1].lower() == cell
+        elif head == ".ends":
+            inside = False
+        elif inside and head.startswith("x") and MIM_MODEL in (word.lower() for word in words):
+            nets = {word.lower() for word in words[1:3]}
+            for pair in plates:
+                if nets == set(pair):
+                    found[pair].append(head)
+    names = []
+    for pair, instances in found.items():
+        if len(instances) != 1:
+            raise CharacteriseError(f"{netlist}: {len(instances)} MIM capacitors of {cell} between "
+                                    f"{' and '.join(pair)}, one expected")
+        names.append(instances[0])
+    return names
+
+
 def sampler_bench(setting):
     """Switch table, p1e switch resistance, sampling capacitor and plate parasitic table.
 
@@ -629,7 +688,9 @@ def sampler_bench(setting):
     parasitic at each level is the rest of the capacitance that a small
     track step at that level charges in its mean delay (plate_table).
     """
-    deck = write_deck(setting, SAMPLER_BODY, "model_sampler")
+    cap_p, cap_n = sampling_capacitors(setting.netlist)
+    deck = write_deck(setting, SAMPLER_BODY, "model_sampler",
+                      fields={"$SAMPLING_CAP_P": f"xsampler.{cap_p}", "$SAMPLING_CAP_N": f"xsampler.{cap_n}"})
     outputs = ("model_switch_p.txt", "model_switch_n.txt") + tuple(step_file(level) for level in TRACK_LEVELS)
     text = run_deck(deck, outputs)
     sides, summing = {}, []

@@ -49,7 +49,9 @@ routn    outn     vcm_src 1k
 xloadp   vcm_src  outp sky130_fd_pr__cap_mim_m3_1 w=15.81 l=15.81   $ next stage, 0.5 pF
 xloadn   vcm_src  outn sky130_fd_pr__cap_mim_m3_1 w=15.81 l=15.81   $ next stage, 0.5 pF
 
-xsampler vdd vss inp inn vcm outp outn sump sumn p1 p1_b p1e p1e_b p2 p2_b
+xinp     vdd vss inp bpp p1 p1_b init init_b inswitch
+xinn     vdd vss inn bpn p1 p1_b init init_b inswitch
+xsampler vdd vss bpp bpn vcm outp outn sump sumn p1 p1_b p1e p1e_b p2 p2_b
 +        init init_b sampler
 
 * ------------------------------------------------------------------------------
@@ -57,8 +59,8 @@ xsampler vdd vss inp inn vcm outp outn sump sumn p1 p1_b p1e p1e_b p2 p2_b
 * ------------------------------------------------------------------------------
 * Pull a DC current out of each bottom plate and summing node, so the input
 * switch and the p1e switch each carry it alone. Zeroed before the step.
-ibpp     xsampler.bpp  0  dc 10u
-ibpn     xsampler.bpn  0  dc 10u
+ibpp     bpp  0  dc 10u
+ibpn     bpn  0  dc 10u
 isump    sump          0  dc 10u
 isumn    sumn          0  dc 10u
 
@@ -73,13 +75,13 @@ option numdgt=12
 * ------------------------------------------------------------------------------
 dc vinp 0.55 1.25 0.02
 let pin      = v(inp)
-let plate    = v(xsampler.bpp)
+let plate    = v(bpp)
 let reference = v(vcm)
 let summing  = v(sump)
 wrdata model_switch_p.txt pin plate reference summing
 dc vinn 0.55 1.25 0.02
 let pin      = v(inn)
-let plate    = v(xsampler.bpn)
+let plate    = v(bpn)
 let reference = v(vcm)
 let summing  = v(sumn)
 wrdata model_switch_n.txt pin plate reference summing
@@ -87,8 +89,9 @@ wrdata model_switch_n.txt pin plate reference summing
 * ------------------------------------------------------------------------------
 * Sampling capacitor
 * ------------------------------------------------------------------------------
-let sampling_cap_p = @c.xsampler.xcsp.c1[capacitance]
-let sampling_cap_n = @c.xsampler.xcsn.c1[capacitance]
+* The bench fills in each sampling capacitor's instance, as the netlist names it
+let sampling_cap_p = @c.$SAMPLING_CAP_P.c1[capacitance]
+let sampling_cap_n = @c.$SAMPLING_CAP_N.c1[capacitance]
 print sampling_cap_p sampling_cap_n
 
 * ------------------------------------------------------------------------------
@@ -103,10 +106,10 @@ foreach input 0.60 0.65 0.70 0.75 0.80 0.85 0.90 0.95 1.00 1.05 1.10 1.15 1.20
   alter ibpn dc = 0
   alter isump dc = 0
   alter isumn dc = 0
-  save v(inp_src) v(inn_src) v(xsampler.bpp) v(xsampler.bpn) v(sump) v(sumn)
+  save v(inp_src) v(inn_src) v(bpp) v(bpn) v(sump) v(sumn)
   tran 1p 6n 0 2p
   let source = v(inp_src) - v(inn_src)
-  let held   = v(xsampler.bpp) - v(sump) - v(xsampler.bpn) + v(sumn)
+  let held   = v(bpp) - v(sump) - v(bpn) + v(sumn)
   wrdata model_step_{$input}.txt source held
 end
 .endc

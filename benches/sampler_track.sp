@@ -9,7 +9,7 @@
 .temp @TEMP@
 .param vdd = @VDD@
 .param vcm = 0.9
-.include "@SAMPLER@"
+@CELLS@
 
 * ------------------------------------------------------------------------------
 * Supplies and reference
@@ -63,17 +63,19 @@ routn    outn     vcm_src 1k
 xloadp   vcm_src  outp sky130_fd_pr__cap_mim_m3_1 w=15.81 l=15.81   $ next stage, 0.5 pF
 xloadn   vcm_src  outn sky130_fd_pr__cap_mim_m3_1 w=15.81 l=15.81   $ next stage, 0.5 pF
 
-xsampler vdd vss inp inn vcm outp outn sump sumn p1 p1_b p1e p1e_b p2 p2_b
+xinp     vdd vss inp bpp p1 p1_b init init_b inswitch
+xinn     vdd vss inn bpn p1 p1_b init init_b inswitch
+xsampler vdd vss bpp bpn vcm outp outn sump sumn p1 p1_b p1e p1e_b p2 p2_b
 +        init init_b sampler
 
 * ------------------------------------------------------------------------------
 * Resistance probes
 * ------------------------------------------------------------------------------
 * Pull a DC current out of each bottom plate and summing node, so the input
-* switch and the p1e switch each carry it alone. The bottom plate is the
-* flattened node of the sampler instance. Zeroed before the transient.
-ibpp     xsampler.bpp  0  dc 10u
-ibpn     xsampler.bpn  0  dc 10u
+* switch and the p1e switch each carry it alone. Zeroed before the
+* transient.
+ibpp     bpp  0  dc 10u
+ibpn     bpn  0  dc 10u
 isump    sump          0  dc 10u
 isumn    sumn          0  dc 10u
 
@@ -84,18 +86,18 @@ set wr_vecnames
 
 * switch resistance against input level
 dc vinp 0.55 1.25 0.005
-wrdata track_dc_p.txt v(inp) v(xsampler.bpp) v(vcm) v(sump)
+wrdata track_dc_p.txt v(inp) v(bpp) v(vcm) v(sump)
 dc vinn 0.55 1.25 0.005
-wrdata track_dc_n.txt v(inn) v(xsampler.bpn) v(vcm) v(sumn)
+wrdata track_dc_n.txt v(inn) v(bpn) v(vcm) v(sumn)
 
 * step response
 alter ibpp dc = 0
 alter ibpn dc = 0
 alter isump dc = 0
 alter isumn dc = 0
-save v(inp_src) v(inp) v(xsampler.bpp) v(sump) v(inn_src) v(inn) v(xsampler.bpn) v(sumn) v(vcm)
+save v(inp_src) v(inp) v(bpp) v(sump) v(inn_src) v(inn) v(bpn) v(sumn) v(vcm)
 tran 1p 500n 0 5p
-wrdata track_tran.txt v(inp_src) v(inp) v(xsampler.bpp) v(sump) v(inn_src) v(inn) v(xsampler.bpn) v(sumn) v(vcm)
+wrdata track_tran.txt v(inp_src) v(inp) v(bpp) v(sump) v(inn_src) v(inn) v(bpn) v(sumn) v(vcm)
 quit 0
 .endc
 

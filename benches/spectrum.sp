@@ -15,7 +15,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=12
 save clk pd inp_src inn_src outp outn xdut.xcore.p1e
-save xdut.sump xdut.sumn xdut.xcore.xsampler.bpp xdut.xcore.xsampler.bpn
+save xdut.sump xdut.sumn xdut.xcore.bpp xdut.xcore.bpn
 tran 20p $&spectrum_stop 0 20p
 let clkpin = v(clk)
 let vin    = v(inp_src) - v(inn_src)
@@ -23,6 +23,6 @@ let vout   = v(outp) - v(outn)
 let vocm   = (v(outp) + v(outn))/2
 let p1e    = v(xdut.xcore.p1e)
 let vsum   = v(xdut.sump) - v(xdut.sumn)
-let vplate = v(xdut.xcore.xsampler.bpp) - v(xdut.xcore.xsampler.bpn)
+let vplate = v(xdut.xcore.bpp) - v(xdut.xcore.bpn)
 wrdata spectrum.txt clkpin pd vin vout vocm p1e vsum vplate
 .endc

@@ -3,11 +3,13 @@
 * ==============================================================================
 * iref is 20 uA sunk by the macro. The PMOS master and the PMOS cascode gate
 * run at four times iref, so that vbp and vcp settle some 20 ns after iref.
-* Well junctions of the isolated replicas are capacitors to vdd, as in the
-* OTA. Every branch below holds an off nfet_01v8 or pfet_01v8 in power-down,
-* and every bias line is pulled to its off rail.
+* Every branch below holds an off nfet_01v8 or pfet_01v8 in power-down, and
+* every bias line is pulled to its off rail. The vcn2 diode's source and
+* body (vcn2_source) and the vt replica (vtr) are separate ports, tied at
+* the instance, so that a fault on the drawn bias acts outside it.
 
 .subckt bias vdd vss iref vcm pd_a pd_a_b init_b vbn vbp vt vcn1 vcn2 vcp vbcm servo
++ vtr vcn2_source
 
 * ------------------------------------------------------------------------------
 * Reference diode and PMOS master
@@ -24,9 +26,8 @@ xs2   vbp   pd_a_b np   vss  sky130_fd_pr__nfet_01v8 w=4   l=0.15 ad=1.16 as=1.1
 xm4   vt    vbp   vdd   vdd  sky130_fd_pr__pfet_01v8 w=5.33 l=0.5 ad=1.55 as=1.55 pd=11.3 ps=11.3 $ 20 uA
 xr2   vt    vss   vss        sky130_fd_pr__res_high_po_1p41 l=42                                $ 10 kohm, vt 0.20 V
 xm5   vcn2  vbp   vdd   vdd  sky130_fd_pr__pfet_01v8 w=5.33 l=0.5 ad=1.55 as=1.55 pd=11.3 ps=11.3 $ 20 uA
-xm6   vcn2  vcn2  vtr   vtr  sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.3 ad=0.15 as=0.15 pd=1.6 ps=1.6 $ weak diode, Vgs above cascode
+xm6   vcn2  vcn2  vcn2_source vcn2_source sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.3 ad=0.15 as=0.15 pd=1.6 ps=1.6 $ weak diode, Vgs above cascode
 xr3   vtr   vss   vss        sky130_fd_pr__res_high_po_1p41 l=42                                $ replica of vt, references vcn2 to vt
-cw1   vtr   vdd   9f                                                                   $ diode well
 
 * ------------------------------------------------------------------------------
 * Stage-1 cascode gate, referenced to vcm
@@ -37,8 +38,6 @@ xm8   ta    vbn   vss   vss  sky130_fd_pr__nfet_01v8 w=8   l=0.5  ad=2.32 as=2.3
 xr4   tb    ta    vss        sky130_fd_pr__res_high_po_1p41 l=40                                $ 10 kohm, pair drain headroom 0.2 V
 xm9   vcn1  vcn1  tb    tb   sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.6 ps=8.6  $ 1/4 of the cascode at 20 uA
 xm10  vcn1  vbp   vdd   vdd  sky130_fd_pr__pfet_01v8 w=5.33 l=0.5 ad=1.55 as=1.55 pd=11.3 ps=11.3 $ 20 uA
-cw2   ta    vdd   15f                                                                  $ replica wells
-cw3   tb    vdd   15f                                                                  $ replica wells
 
 * ------------------------------------------------------------------------------
 * PMOS cascode gate
@@ -58,7 +57,6 @@ xm13  rp    vbp   vdd   vdd  sky130_fd_pr__pfet_01v8 w=40  l=0.5  nf=8 ad=5.8 as
 xm14  vbcm  vcp   rp    vdd  sky130_fd_pr__pfet_01v8 w=40  l=0.5  nf=8 ad=5.8 as=7.0 pd=46 ps=55 $ as the stage-2 cascode
 xm17  vbcm  vcn2  rc    rc   sky130_fd_pr__nfet_01v8_lvt w=3.75 l=0.3 ad=1.1 as=1.1 pd=8.1 ps=8.1 $ as the vcn2 diode at 150 uA, body at source
 xm16  rc    vbcm  vss   vss  sky130_fd_pr__nfet_01v8 w=50  l=0.5  nf=10 ad=7.0 as=8.2 pd=56 ps=66 $ half the tail, drain at vt
-cw4   rc    vdd   12f                                                                  $ cascode well
 
 * ------------------------------------------------------------------------------
 * Servo slew boost while init is high

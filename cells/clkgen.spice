@@ -54,14 +54,4 @@ xk1p  p2     bn    vdd  vdd  sky130_fd_pr__pfet_01v8 w=12 l=0.25 nf=2 ad=1.74 as
 xk2n  p2_b   b1    vss  vss  sky130_fd_pr__nfet_01v8 w=6  l=0.25 nf=2 ad=0.87 as=1.74 pd=6.6 ps=13.2   $ p2_b driver, 130 fF and the NOR input
 xk2p  p2_b   b1    vdd  vdd  sky130_fd_pr__pfet_01v8 w=12 l=0.25 nf=2 ad=1.74 as=3.5 pd=12.6 ps=25
 
-* ------------------------------------------------------------------------------
-* Estimated wire loads
-* ------------------------------------------------------------------------------
-cwp1   p1    vss  20f    $ phase lines run to both sides
-cwp1b  p1_b  vss  20f
-cwp1e  p1e   vss  15f
-cwp1eb p1e_b vss  15f
-cwp2   p2    vss  15f
-cwp2b  p2_b  vss  15f
-
 .ends clkgen

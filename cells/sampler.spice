@@ -2,10 +2,10 @@
 * sampler.spice  Flip-around bottom-plate sampling network
 * ==============================================================================
 * Cs bottom plate (c1, met3) faces the driven side, top plate (c0) the
-* summing node. The kit's MIM model has no plate-to-substrate capacitance,
-* so the wire loads below carry an estimate of it.
+* summing node. The plates bpp and bpn are ports, driven by the input
+* switches of cells/inswitch.spice.
 
-.subckt sampler vdd vss inp inn vcm outp outn sump sumn p1 p1_b p1e p1e_b p2 p2_b
+.subckt sampler vdd vss bpp bpn vcm outp outn sump sumn p1 p1_b p1e p1e_b p2 p2_b
 + init init_b
 
 * ------------------------------------------------------------------------------
@@ -13,21 +13,6 @@
 * ------------------------------------------------------------------------------
 xcsp  sump  bpp  sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36     $ 1 pF
 xcsn  sumn  bpn  sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36     $ 1 pF
-
-* ------------------------------------------------------------------------------
-* Input switches, track
-* ------------------------------------------------------------------------------
-* lvt NMOS in an isolated p-well and pfet_01v8 in its own n-well, both
-* bodies on the plate side, because with bodies on the rails both devices
-* are nearly off near 1.05 V at slow and -40 C
-xn1p  inp   p1    bpp  bpp  sky130_fd_pr__nfet_01v8_lvt w=80  l=0.15 nf=16 ad=12 as=13 pd=85  ps=95   $ track tau under 220 ps at slow
-xn1pb inp   p1    bpp  bpp  sky130_fd_pr__nfet_01v8_lvt w=80  l=0.15 nf=16 ad=12 as=13 pd=85  ps=95   $ halves R_TG at mid-rail
-xp1pa inp   p1_b  bpp  bpp  sky130_fd_pr__pfet_01v8     w=80  l=0.15 nf=16 ad=12 as=13 pd=85  ps=95   $ top of the input range
-xp1pb inp   p1_b  bpp  bpp  sky130_fd_pr__pfet_01v8     w=80  l=0.15 nf=16 ad=12 as=13 pd=85  ps=95   $ second half, within model bins
-xn1n  inn   p1    bpn  bpn  sky130_fd_pr__nfet_01v8_lvt w=80  l=0.15 nf=16 ad=12 as=13 pd=85  ps=95
-xn1nb inn   p1    bpn  bpn  sky130_fd_pr__nfet_01v8_lvt w=80  l=0.15 nf=16 ad=12 as=13 pd=85  ps=95
-xp1na inn   p1_b  bpn  bpn  sky130_fd_pr__pfet_01v8     w=80  l=0.15 nf=16 ad=12 as=13 pd=85  ps=95
-xp1nb inn   p1_b  bpn  bpn  sky130_fd_pr__pfet_01v8     w=80  l=0.15 nf=16 ad=12 as=13 pd=85  ps=95
 
 * ------------------------------------------------------------------------------
 * Summing-node switches, open first
@@ -81,13 +66,5 @@ xp5n  outn  init_b vcm  vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=4 ad=2.3 
 xp5nb outn  init_b vcm  vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=4 ad=2.3 as=3.5 pd=18 ps=27
 xp5nc outn  init_b vcm  vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=4 ad=2.3 as=3.5 pd=18 ps=27
 xp5nd outn  init_b vcm  vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=4 ad=2.3 as=3.5 pd=18 ps=27
-
-* ------------------------------------------------------------------------------
-* Estimated wire and plate loads
-* ------------------------------------------------------------------------------
-cwbp  bpp   vss  120f    $ plate, wells and wiring, two input NMOS wells
-cwbn  bpn   vss  120f
-cwsp  sump  vss  10f     $ top plate wiring
-cwsn  sumn  vss  10f
 
 .ends sampler

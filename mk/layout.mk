@@ -11,7 +11,7 @@ LAYOUT_GDS   := build/gds/amplifier.gds
 LAYOUT_CELLS := cells/amplifier.spice cells/ota.spice cells/trimres.spice cells/cmfb.spice
 LAYOUT_PLOT  := doc/amplifier_layout.png
 
-.PHONY: gds layout-plot wells wells-table
+.PHONY: gds layout-plot wells wells-table leaves
 
 $(LAYOUT_GDS): layout/amplifier.py $(LAYOUT_CELLS)
 	$(PYTHON_EXE) layout/amplifier.py --out $@
@@ -48,3 +48,17 @@ wells: cells/amplifier_wells.spice
 wells-table: $(LAYOUT_GDS)
 	$(SIGNOFF) extract signoff/amplifier.toml amplifier
 	$(PYTHON_EXE) layout/wells.py $(LAYOUT_GDS) --extracted build/extracted/amplifier.spice --table build/wells/wells.csv
+
+# ------------------------------------------------------------------------------
+# Drawn leaves
+# ------------------------------------------------------------------------------
+# Each leaf script draws its own cell from its subcircuit, with the device,
+# contact, well and tap helpers of layout/amplifier.py.
+
+LEAVES    := sampler inswitch bias clkgen
+LEAF_GDS  := $(LEAVES:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.py layout/amplifier.py cells/%.spice
+	$(PYTHON_EXE) layout/$*.py --out $@
+
+leaves: $(LEAF_GDS)

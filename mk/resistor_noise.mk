@@ -27,7 +27,7 @@ resistor-noise:
 	  file=$(NOISE_TECH)/$$library/sky130.lib.spice; \
 	  test -f $$file || { echo "resistor-noise: no model library $$file"; exit 1; }; \
 	  folder=$(NOISE_BUILD)/$$library; mkdir -p $$folder; \
-	  printf 'set num_threads=1\nset enable_noisy_r\n' > $$folder/.spiceinit; \
+	  $(PYTHON) -m aloholdr.kit $$folder --line 'set enable_noisy_r' || exit 1; \
 	  sed "s|@LIBRARY@|$$file|" benches/resistor_noise.sp > $$folder/resistor_noise.sp; \
 	  echo "resistor-noise: $$file"; \
 	  ( cd $$folder && ngspice -b resistor_noise.sp > resistor_noise.log 2>&1 ) \

@@ -14,11 +14,14 @@ import subprocess
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from aloholdr import kit
+
 
 ROOT  = Path(__file__).resolve().parent.parent
 DECK  = ROOT / "benches" / "function_tt.sp"
 CELLS = ("thctl", "bias", "amplifier", "ota", "trimres", "cmfb", "amplifier_wells",
-         "sampler", "clkgen")
+         "sampler", "inswitch", "clkgen")
 
 
 # ------------------------------------------------------------------------------
@@ -30,9 +33,9 @@ def kit_files():
     pdk_root = os.environ.get("PDK_ROOT")
     if not pdk_root:
         raise SystemExit("run_typical: PDK_ROOT is not set")
-    kit = Path(pdk_root) / "sky130A"
-    models = kit / "libs.tech" / "combined" / "sky130.lib.spice"
-    cells = kit / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
+    kit_root = Path(pdk_root) / "sky130A"
+    models = kit_root / "libs.tech" / "combined" / "sky130.lib.spice"
+    cells = kit_root / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
     for path in (models, cells):
         if not path.is_file():
             raise SystemExit(f"run_typical: kit file missing: {path}")
@@ -69,6 +72,10 @@ def main(argv=None):
     models, kit_cells = kit_files()
     deck = out / "function_tt.sp"
     deck.write_text(deck_text(models, kit_cells))
+    try:
+        kit.write_spiceinit(out)
+    except kit.KitError as error:
+        raise SystemExit(f"run_typical: {error}")
     for stale in (out / "wave.txt", out / "ngspice.log"):
         if stale.exists():
             stale.unlink()

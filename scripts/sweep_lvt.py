@@ -24,7 +24,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from aloholdr import waveform
+from aloholdr import kit, waveform
 
 
 class SweepError(Exception):
@@ -127,6 +127,7 @@ def start(corner, library, folder):
     data = folder / f"sweep_{corner.name}.txt"
     data.unlink(missing_ok=True)
     deck.write_text(deck_text(corner, library, data.name))
+    kit.write_spiceinit(folder)
     log = open(folder / f"sweep_{corner.name}.log", "w")
     process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
     return process, log, data
@@ -290,7 +291,7 @@ def main(argv=None):
             for corner, data in results:
                 rows += figures(corner, data)
         print(write_report(folder, rows, corners), end="")
-    except (SweepError, OSError) as error:
+    except (SweepError, kit.KitError, OSError) as error:
         print(f"sweep_lvt: {error}", file=sys.stderr)
         return 1
     return 0

@@ -449,3 +449,63 @@ def test_held_error_faults():
         ch.held_error([1.0, math.nan], [1.0, 2.0])
     with pytest.raises(CharacteriseError, match="against"):
         ch.held_error([], [])
+
+
+# ------------------------------------------------------------------------------
+# Sampling capacitors found in the netlist
+# ------------------------------------------------------------------------------
+
+SCHEMATIC_SAMPLER = """* two cells
+.subckt other a b
+xcsp sump bpp sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+.ends other
+.subckt sampler vdd vss bpp bpn
+xcsp  sump  bpp  sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36     $ 1 pF
+xcsn  sumn  bpn
++     sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
+xccx  sump  vss  sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+.ends sampler
+"""
+
+EXTRACTED_SAMPLER = """* sampler, extracted by Magic
+.subckt sampler vdd vss bpp bpn
+X7 bpn sumn sky130_fd_pr__cap_mim_m3_1 l=22.36 w=22.36
+X12 sump bpp sky130_fd_pr__cap_mim_m3_1 l=22.36 w=22.36
+Cw0 bpp vss 1.2e-14
+.ends sampler
+"""
+
+
+def test_sampling_capacitors_by_nets_in_schematic(tmp_path):
+    netlist = tmp_path / "cells.sp"
+    netlist.write_text(SCHEMATIC_SAMPLER)
+    assert ch.sampling_capacitors(netlist) == ["xcsp", "xcsn"]
+
+
+def test_sampling_capacitors_by_nets_in_extraction(tmp_path):
+    # plates in either order, p side first whatever the line order
+    netlist = tmp_path / "cells.sp"
+    netlist.write_text(EXTRACTED_SAMPLER)
+    assert ch.sampling_capacitors(netlist) == ["x12", "x7"]
+
+
+def test_sampling_capacitor_missing_or_doubled_fails(tmp_path):
+    netlist = tmp_path / "cells.sp"
+    netlist.write_text(EXTRACTED_SAMPLER.replace("X7 bpn sumn", "X7 bpn vss"))
+    with pytest.raises(CharacteriseError, match="0 MIM capacitors of sampler between sumn and bpn"):
+        ch.sampling_capacitors(netlist)
+    netlist.write_text(EXTRACTED_SAMPLER.replace("X7 bpn sumn", "X7 bpp sump"))
+    with pytest.raises(CharacteriseError, match="2 MIM capacitors of sampler between sump and bpp"):
+        ch.sampling_capacitors(netlist)
+
+
+def test_sampling_capacitors_need_the_netlist(tmp_path):
+    with pytest.raises(CharacteriseError, match="netlist"):
+        ch.sampling_capacitors(tmp_path / "absent.sp")
+
+
+def test_body_fields_are_filled(tmp_path):
+    body = tmp_path / "body.sp"
+    body.write_text("* title\nlet c = @c.$CAP_P.c1[capacitance]\nlet d = $CAP_PN $ROOT\n.end\n")
+    lines = ch.body_lines(body, "/root", {"$CAP_P": "xsampler.x12", "$CAP_PN": "both"})
+    assert lines == ["let c = @c.xsampler.x12.c1[capacitance]", "let d = both /root"]

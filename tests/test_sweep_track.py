@@ -249,7 +249,7 @@ LEVELS = np.round(np.arange(0.55, 1.25 + 0.0025, 0.005), 6)
 def dc_data(side, switch, summing, probe=track.PROBE):
     """DC sweep columns for given input and p1e switch resistance curves."""
     vcm = 0.9 + 0.001 * (LEVELS - 0.9)   # vcm moves slightly with the input
-    return {"v-sweep": LEVELS, f"v(in{side})": LEVELS, f"v(xsampler.bp{side})": LEVELS - probe * switch(LEVELS),
+    return {"v-sweep": LEVELS, f"v(in{side})": LEVELS, f"v(bp{side})": LEVELS - probe * switch(LEVELS),
             "v(vcm)": vcm, f"v(sum{side})": vcm - probe * summing(LEVELS), "scale": LEVELS}
 
 
@@ -280,7 +280,7 @@ def test_resistance_summing_at_mid_rail():
 
 def test_resistance_plate_above_pin():
     data = dc_data("p", hump, lambda level: 150 + 0 * level)
-    data["v(inp)"], data["v(xsampler.bpp)"] = data["v(xsampler.bpp)"], data["v(inp)"]
+    data["v(inp)"], data["v(bpp)"] = data["v(bpp)"], data["v(inp)"]
     with pytest.raises(track.TrackError, match="not positive"):
         track.resistance(data, "p")
 
@@ -293,7 +293,7 @@ def test_resistance_summing_above_vcm():
 
 def test_resistance_missing_column():
     data = dc_data("n", hump, lambda level: 150 + 0 * level)
-    del data["v(xsampler.bpn)"]
+    del data["v(bpn)"]
     with pytest.raises(track.TrackError, match="no column"):
         track.resistance(data, "n")
 
@@ -475,7 +475,7 @@ def transient(taus):
             parts = step_waves(time, begin + track.STEP_AT, mirrored, taus[side][slot], size=sign * track.STEP_SIZE)
             for wave, part in zip(waves, parts):
                 wave[inside] = part[inside]
-        for name, wave in zip((f"v(in{side}_src)", f"v(in{side})", f"v(xsampler.bp{side})", f"v(sum{side})"), waves):
+        for name, wave in zip((f"v(in{side}_src)", f"v(in{side})", f"v(bp{side})", f"v(sum{side})"), waves):
             data[name] = wave
     return data
 
@@ -581,7 +581,8 @@ def test_report_step_table():
     assert float(last[7]) == pytest.approx(50 + 70 + 130, abs=0.05)
 
 
-def test_switch_groups_name_instances_of_the_cell():
-    instances = {line.split()[0] for line in track.CELL.read_text().splitlines() if line.startswith("x")}
-    for group, names in track.GROUPS.items():
+def test_switch_groups_name_instances_of_their_cells():
+    for group, (cell, names) in track.GROUPS.items():
+        text = track.CELLS[cell].read_text()
+        instances = {line.split()[0] for line in text.splitlines() if line.startswith("x")}
         assert set(names) <= instances, group
