@@ -24,6 +24,7 @@ all: build/thctl/thctl.spice
 include mk/thctl.mk
 include mk/sweep.mk
 include mk/layout.mk
+include mk/addback.mk
 include mk/resistor_noise.mk
 include mk/crossings.mk
 include mk/plots.mk
@@ -40,7 +41,7 @@ logic-routed device-sweep sampler-track offset-spread resistor-noise: | $(VENV_R
 # Tools come from the machine, Python packages from requirements.txt into
 # the virtual environment
 
-TOOLS := ngspice yosys iverilog vvp verilator openroad klayout make $(SIGNOFF)
+TOOLS := ngspice yosys iverilog vvp verilator openroad klayout magic netgen make $(SIGNOFF)
 
 $(VENV_READY): requirements.txt
 	$(BASE_PYTHON) -m venv $(VENV)
@@ -75,7 +76,7 @@ tests: setup
 
 SIGNOFF_CONFIGS := $(sort $(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
 
-signoff: setup build/thctl/thctl.spice $(LAYOUT_GDS) $(WELLS_BUILT)
+signoff: setup build/thctl/thctl.spice $(LAYOUT_GDS) $(LEAF_GDS) $(ADDBACK_BUILT)
 	@status=0; \
 	for config in $(SIGNOFF_CONFIGS); do \
 	  name=$$(basename $$config .toml); \

@@ -26,8 +26,6 @@ xamp     vdd vss sump sumn otap oton outp outn vcm vbcm vctl vt vcn1 vcn2
 +        shunt_n_b3 shunt_n_b2 shunt_n_b1 shunt_n_b0 d1p d1n tail1 fp fn vs2
 +        amplifier
 
-xwells   vdd vss d1p d1n tail1 fp fn vs2 vctl amplifier_wells
-
 xinp     vdd vss inp bpp p1 p1_b init init_b inswitch
 xinn     vdd vss inn bpn p1 p1_b init init_b inswitch
 

@@ -5,7 +5,7 @@
 * port: the OTA outputs (otap, oton) apart from the CMFB sense inputs (outp,
 * outn), the servo output apart from the stage-1 tail gate, the stage-2 PMOS
 * cascode and load gates (vcp2, vbp2) apart from the bias lines, and the well
-* nodes whose junctions amplifier_wells adds back.
+* nodes whose junctions layout/addback.py appends to the extracted netlist.
 
 .subckt amplifier vdd vss sump sumn otap oton outp outn vcm vbcm vctl vt vcn1
 + vcn2 vcp2 vbp2 vbp vbn pd_a servo tailgate p1 p1_b p2 p2_b init init_b

@@ -3,7 +3,7 @@
 * ==============================================================================
 * vop - von = A (vip - vin). Isolated p-wells sit over deep n-well tied to
 * vdd. The well nodes tail1, fp, fn and vs2 are ports, because their junction
-* capacitance is added outside the drawn amplifier (amplifier_wells). The
+* capacitance is appended to the amplifier's extracted netlist. The
 * servo output vsrv reaches the stage-1 tail gate vtail1 through the parent's
 * wiring, where the level loop bench opens it. vcp2 and vbp2 gate only the
 * stage-2 PMOS cascodes and loads.

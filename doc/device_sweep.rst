@@ -17,8 +17,11 @@ swept from 0 V in 1 mV steps. Vgs is read where the drain current reaches the
 design current, and gm/Id is the slope of ln(Id) at that point.
 
 The figures below come from ``make device-sweep`` (``python3 scripts/sweep_lvt.py
---out build/sweep``), which ran the kit's ngspice library sections tt (27 C),
-ss (-40 C) and ff (85 C). Only MOS models matter here, so the typical res/cap
+--out build/sweep``) on commit cf158c3, which ran the kit's ngspice library
+sections tt (27 C), ss (-40 C) and ff (85 C) with the kit's own ngspice
+settings (ngbehavior=hsa and ng_nomodcheck) in the run folder's .spiceinit.
+The record before that commit was made without them, and read each Vgs 0 to
+14 mV lower. Only MOS models matter here, so the typical res/cap
 files of those sections do not affect the result. Supply voltage does not enter
 a single-device sweep. The isolated p-well diode is left out, since its
 reverse current is negligible at DC.
@@ -47,29 +50,29 @@ level budget's estimate.
 Corner  Device        VDS    Vgs          gm/Id        Estimate    Excess
                       (V)    (V)          (1/V)        (V)         (mV)
 ======  ============  =====  ===========  ===========  ==========  ========
-tt      stage-1 pair  0.3    0.627        17.4         none        n/a
-tt      stage-1 pair  0.6    0.621        17.6         none        n/a
-tt      follower      0.3    0.648        18.9         none        n/a
-tt      follower      0.6    0.626        19.0         none        n/a
-tt      stage-2 pair  0.3    0.655        15.3         none        n/a
-tt      stage-2 pair  0.6    0.648        15.6         none        n/a
-slow    stage-1 pair  0.3    0.630        24.3         0.62        +10
-slow    stage-1 pair  0.6    0.624        24.1         0.62        +4
-slow    follower      0.3    0.729        22.4         0.62        +109
-slow    follower      0.6    0.713        22.6         0.62        +93
-slow    stage-2 pair  0.3    0.714        16.5         0.62        +94
-slow    stage-2 pair  0.6    0.707        16.8         0.62        +87
+tt      stage-1 pair  0.3    0.633        17.3         none        n/a
+tt      stage-1 pair  0.6    0.626        17.4         none        n/a
+tt      follower      0.3    0.651        18.4         none        n/a
+tt      follower      0.6    0.632        18.6         none        n/a
+tt      stage-2 pair  0.3    0.659        15.3         none        n/a
+tt      stage-2 pair  0.6    0.652        15.6         none        n/a
+slow    stage-1 pair  0.3    0.639        24.0         0.62        +19
+slow    stage-1 pair  0.6    0.632        23.8         0.62        +12
+slow    follower      0.3    0.731        20.8         0.62        +111
+slow    follower      0.6    0.717        21.1         0.62        +97
+slow    stage-2 pair  0.3    0.719        16.4         0.62        +99
+slow    stage-2 pair  0.6    0.712        16.7         0.62        +92
 fast    stage-1 pair  0.3    0.600        14.5         0.40        +200
-fast    stage-1 pair  0.6    0.592        14.8         0.40        +192
-fast    follower      0.3    0.567        16.6         0.40        +167
-fast    follower      0.6    0.534        16.8         0.40        +134
-fast    stage-2 pair  0.3    0.600        14.5         0.40        +200
-fast    stage-2 pair  0.6    0.592        14.8         0.40        +192
+fast    stage-1 pair  0.6    0.592        14.7         0.40        +192
+fast    follower      0.3    0.576        16.5         0.40        +176
+fast    follower      0.6    0.548        16.8         0.40        +148
+fast    stage-2 pair  0.3    0.602        14.5         0.40        +202
+fast    stage-2 pair  0.6    0.594        14.8         0.40        +194
 ======  ============  =====  ===========  ===========  ==========  ========
 
 The estimate holds for the stage-1 pair at slow only. The follower and the
 stage-2 pair exceed it by about 0.1 V at slow, and every device exceeds the
-fast estimate by 0.13 to 0.2 V. The same run scales the width that would carry
+fast estimate by 0.15 to 0.2 V. The same run scales the width that would carry
 the design current at the estimated Vgs at slow: about 150 to 170 um for the
 stage-2 pair and 220 to 340 um for each follower, six to seventeen times the
 present sizes.
@@ -86,19 +89,20 @@ Corner  vs2    Stage-2       Stage-1         Load drop  Stage-1
                gates         outputs                    tail node
         (V)    (V)           (V)             (V)        (V)
 ======  =====  ============  ==============  =========  ===========
-tt      0.250  0.905         1.531           0.269      0.273
-slow    0.280  0.994         1.708           0.002      0.270
-fast    0.220  0.820         1.354           0.536      0.300
+tt      0.250  0.909         1.542           0.258      0.267
+slow    0.280  0.999         1.716           -0.006     0.261
+fast    0.220  0.822         1.370           0.520      0.300
 ======  =====  ============  ==============  =========  ===========
 
-At slow and 1.71 V the stage-1 outputs must sit at 1.708 V, so the stage-1
-loads keep 2 mV of the 0.19 V drop the budget plans for. The servo can then
+At slow and 1.71 V the stage-1 outputs must sit at 1.716 V, above the
+supply, so the stage-1 loads keep none of the 0.19 V drop the budget plans
+for. The servo can then
 hold vs2 at vt only by starving the first stage, which leaves it with no
 gain, so the slow column of the level budget does not close with the present
 follower and stage-2 sizes. The chain needs about 0.19 V back at slow, from a
 lower vt at slow, lower-density (much wider) followers and stage-2 pair, or a
 shorter chain. At fast the higher Vgs lowers the load drop the servo must
-reach from 0.87 V to 0.54 V, so the planned 6:1 span of the stage-1 tail
+reach from 0.87 V to 0.52 V, so the planned 6:1 span of the stage-1 tail
 current shrinks and fast keeps its headroom.
 
 4. Sizes after the sweep

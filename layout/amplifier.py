@@ -1322,10 +1322,20 @@ def dnwell_pieces(dnwell, pockets):
     return pieces
 
 
-def write_gds(shapes, regions, out_path):
+def flat_net(net):
+    """An inner net block.name as the flat extraction names it, xblock_name."""
+    return f"x{net.replace('.', '_')}" if "." in net else net
+
+
+def write_gds(shapes, regions, out_path, top_name=TOP):
+    """Shapes, wells and labels into one top cell.
+
+    An optional regions["net_nwell"] of (net, box) holds n-wells on a signal
+    net, each written apart with its net as GDS property NET_PROPERTY.
+    """
     layout = kdb.Layout()
     layout.dbu = 0.001
-    top = layout.create_cell(TOP)
+    top = layout.create_cell(top_name)
     index = {name: layout.layer(*ld) for name, ld in LAYERS.items()}
     merged = {}
     for layer, boxes in shapes.boxes.items():
@@ -1342,13 +1352,22 @@ def write_gds(shapes, regions, out_path):
     for _, b in regions["pockets"]:
         pockets.insert(kdb.Box(*b))
     nwell = (dn.sized(NWELL_OVER) - pockets).merged()
-    for _, b in regions["own_nwell"]:
-        nwell.insert(kdb.Box(*[b[0] - 100, b[1] - 100, b[2] + 100, b[3] + 100]))
+    tagged = list(regions.get("net_nwell", ()))
+    for net, b in regions["own_nwell"]:
+        box = [b[0] - 100, b[1] - 100, b[2] + 100, b[3] + 100]
+        if net in ("vdd", "vss"):
+            nwell.insert(kdb.Box(*box))
+        else:
+            # a signal well keeps its net, in the flat names of the extraction
+            tagged.append((flat_net(net), box))
     merged["nwell"] = nwell.merged()
     for layer, reg in merged.items():
         top.shapes(index[layer]).insert(reg)
     for net, polygon in dnwell_pieces(regions["dnwell"], regions["pockets"]):
         shape = top.shapes(index["dnwell"]).insert(polygon)
+        shape.set_property(NET_PROPERTY, net)
+    for net, box in tagged:
+        shape = top.shapes(index["nwell"]).insert(kdb.Box(*box))
         shape.set_property(NET_PROPERTY, net)
     for layer, text, x, y in shapes.labels:
         top.shapes(index[layer]).insert(kdb.Text(text, kdb.Trans(snap(x), snap(y))))

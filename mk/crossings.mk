@@ -14,5 +14,5 @@ CROSSINGS_BUILD := build/crossings
 # Supply, temperature and passive crossings, three simulations at once
 # ------------------------------------------------------------------------------
 
-crossings: setup $(LAYOUT_GDS)
+crossings: setup $(LAYOUT_GDS) $(LEAF_GDS) $(ADDBACK_BUILT)
 	$(PYTHON) scripts/crossings.py --out $(CROSSINGS_BUILD) --jobs 3

@@ -1,5 +1,5 @@
 # ==============================================================================
-# layout.mk  Drawn amplifier core and its plot
+# layout.mk  Drawn leaves and their plots
 # ==============================================================================
 # Included by the top Makefile from the project root. The GDS is built, never
 # committed. The plot is committed with its generator.
@@ -11,7 +11,7 @@ LAYOUT_GDS   := build/gds/amplifier.gds
 LAYOUT_CELLS := cells/amplifier.spice cells/ota.spice cells/trimres.spice cells/cmfb.spice
 LAYOUT_PLOT  := doc/amplifier_layout.png
 
-.PHONY: gds layout-plot wells wells-table leaves
+.PHONY: gds layout-plot leaves
 
 $(LAYOUT_GDS): layout/amplifier.py $(LAYOUT_CELLS)
 	$(PYTHON_EXE) layout/amplifier.py --out $@
@@ -26,28 +26,6 @@ $(LAYOUT_PLOT): $(LAYOUT_GDS) layout/plot.py
 	$(PYTHON_EXE) layout/plot.py $(LAYOUT_GDS) $@
 
 layout-plot: $(LAYOUT_PLOT)
-
-# ------------------------------------------------------------------------------
-# Well junctions
-# ------------------------------------------------------------------------------
-# cells/amplifier_wells.spice is committed. Rebuild it after any change to
-# the layout and commit the result. Sign-off compares it with the copy built
-# under build/wells from the GDS.
-
-WELLS_BUILT := build/wells/amplifier_wells.spice
-
-$(WELLS_BUILT): $(LAYOUT_GDS) layout/wells.py
-	$(PYTHON_EXE) layout/wells.py $(LAYOUT_GDS) --out $@
-
-cells/amplifier_wells.spice: $(WELLS_BUILT)
-	cp $< $@
-
-wells: cells/amplifier_wells.spice
-
-# The table needs the extracted netlist that signoff writes
-wells-table: $(LAYOUT_GDS)
-	$(SIGNOFF) extract signoff/amplifier.toml amplifier
-	$(PYTHON_EXE) layout/wells.py $(LAYOUT_GDS) --extracted build/extracted/amplifier.spice --table build/wells/wells.csv
 
 # ------------------------------------------------------------------------------
 # Drawn leaves

@@ -23,6 +23,6 @@ SPECTRUM_WAIT_FAST := 6
 # Coherent near-Nyquist sine on the macro and the model, two corners at once
 # ------------------------------------------------------------------------------
 
-spectrum: setup $(THCTL_BUILD)/thctl.spice $(LAYOUT_GDS) $(WELLS_BUILT)
+spectrum: setup $(THCTL_BUILD)/thctl.spice $(LAYOUT_GDS) $(LEAF_GDS) $(ADDBACK_BUILT)
 	$(PYTHON) scripts/spectrum.py --out $(SPECTRUM_BUILD) --jobs 2 --samples $(SPECTRUM_SAMPLES) \
 	  --wait tt=$(SPECTRUM_WAIT_TT) --wait slow=$(SPECTRUM_WAIT_SLOW) --wait fast=$(SPECTRUM_WAIT_FAST)

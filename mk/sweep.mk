@@ -18,11 +18,11 @@ device-sweep:
 	$(PYTHON) scripts/sweep_lvt.py --out $(SWEEP_BUILD) --jobs 2
 
 # ------------------------------------------------------------------------------
-# Sampler in track at tt, slow, fast and fast at 1.71 V
+# Extracted sampler in track at tt, slow, fast and fast at 1.71 V
 # ------------------------------------------------------------------------------
 
-sampler-track:
-	$(PYTHON) scripts/sampler_track.py --out $(TRACK_BUILD) --jobs 2
+sampler-track: build/addback/sampler.spice build/addback/inswitch.spice
+	$(PYTHON) scripts/sampler_track.py --extracted --out $(TRACK_BUILD) --jobs 2
 
 # ------------------------------------------------------------------------------
 # Offset before trim over 60 mismatch samples, extracted and schematic
@@ -30,6 +30,6 @@ sampler-track:
 
 OFFSET_BUILD := build/offset_spread
 
-offset-spread: $(LAYOUT_GDS)
+offset-spread: $(LAYOUT_GDS) $(LEAF_GDS) $(ADDBACK_BUILT)
 	signoff sim crossings/aloholdr_rc.toml offset --corner tt --samples 60 --out $(OFFSET_BUILD)/extracted
 	signoff sim crossings/aloholdr_rc.toml offset --corner tt --samples 60 --schematic --out $(OFFSET_BUILD)/schematic

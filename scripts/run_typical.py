@@ -20,8 +20,8 @@ from aloholdr import kit
 
 ROOT  = Path(__file__).resolve().parent.parent
 DECK  = ROOT / "benches" / "function_tt.sp"
-CELLS = ("thctl", "bias", "amplifier", "ota", "trimres", "cmfb", "amplifier_wells",
-         "sampler", "inswitch", "clkgen")
+CELLS = ("thctl", "bias", "amplifier", "ota", "trimres", "cmfb", "sampler", "inswitch",
+         "clkgen")
 
 
 # ------------------------------------------------------------------------------
