@@ -63,11 +63,10 @@ therefore the ps2nw sidewall less 0.030 fF/um2 of area. It is positive for
 a square well under about 77 um a side, and nothing is added for a wider
 well.
 
-layout/amplifier.py draws the level servo's two own n-wells with no net
-property. layout/wells.py names them xota_ta and xota_tb by a point inside
-each. Magic's extraction places the well of the vt-gated devices, xota_tb,
-on the right. The two wells are equal in size, so a swap would add the
-same values.
+The level servo's two n-wells in the amplifier sit at the servo pair's
+sources, xota_ta and xota_tb. They were first drawn with no net property,
+which the body check of layout/addback.py caught, and layout/amplifier.py
+now tags them as every leaf script tags its signal wells.
 
 3. Wire estimates
 -----------------
@@ -116,7 +115,12 @@ vtr, ta, tb, rc in bias       9, 15, 15    well junctions of the isolated
 ============================  ===========  ================================
 
 Magic extracts a MIM's bottom plate to the substrate over its whole met3
-area and edge, so the plates need no estimate of their own.
+area and edge, so the plates need no estimate of their own. It also
+extracts a met4 to met3 overlap of about 84 aF/um2 between the two plates
+of every MIM, in parallel with the kit's device model, which already
+carries the plate area. On each 1 pF sampling capacitor that is 43 fF, so
+the extracted Cs reads about 4% high, and the CMFB and servo capacitors
+likewise. Nothing is subtracted for it, and no bench probed its effect.
 
 4. Floorplan assumed
 --------------------

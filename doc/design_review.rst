@@ -329,3 +329,44 @@ listed yet.
        CI run of 23f88a7.
      - noise row at every corner with at least 15 uV of margin, and every
        stability and settling row (datasheet, section 6).
+   * - W4
+     - amplifier_wells, four ideal capacitors in aloholdr_core, and the
+       leaves' estimated wire loads would make the macro's LVS against
+       cells/aloholdr.spice fail, and a flat extraction would keep only
+       Magic's area capacitance of the isolated wells.
+     - serious
+     - No ideal element in cells/aloholdr.spice or anything it
+       instantiates: amplifier_wells and every estimated load are gone.
+       The well junctions that Magic leaves out (layout/wells.py) and the
+       wire estimates between leaves (layout/wires.toml) are appended to
+       each leaf's extracted netlist by layout/addback.py, which the
+       configurations simulate through ``extracted``.
+     - lvs of every leaf configuration, which compares each schematic
+       whole; tests/test_wells.py; doc/addbacks.rst.
+   * - W6
+     - The plates were no sampler ports, so no well or wire capacitor could
+       reach them from outside, and thctl's clk_g_b, init, init_b and pd_a
+       were left off the wire list.
+     - minor
+     - bpp and bpn are sampler ports, driven by one inswitch instance a
+       side. Each inter-leaf net, thctl's four included, carries one wire
+       estimate on one leaf port, the plates' on the sampler's plate port.
+     - layout/wires.toml and its test that every net lies on a leaf port;
+       the tables of doc/addbacks.rst.
+   * - W7
+     - A DC staircase tracks for over 50 time constants, so the
+       extracted plate and the switch resistance move no figure of it.
+     - minor
+     - signoff/sampler.toml and signoff/inswitch.toml each judge the
+       near-Nyquist function_typical row with their leaf extracted.
+     - function_typical in both leaf configurations.
+   * - V4
+     - tests/faults/cascode_to_vss.patch moved the vcn2 diode's source and
+       body inside cells/bias.spice, which no row simulates once bias is
+       drawn, so the fault would pass.
+     - serious
+     - The diode's source and body are the bias port vcn2_source, tied to
+       the port vtr at the bias instance in aloholdr_core, and the patch
+       reties it to vss there.
+     - the cascode_to_vss fault of signoff/aloholdr.toml on spec:gain
+       with bias extracted.

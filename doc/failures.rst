@@ -336,3 +336,55 @@ its step each cycle (note 23), so the first reads sat on a settling common
 mode. That is the likely cause, and no probe isolated it. With the common-mode start-up mend of notes 23 to 26 merged, the same bench
 passed all ten samples on commit ce97331 (residual at most 1.02 mV), and it
 now runs 560 ns in place of 720 ns.
+
+29. Plate capacitance over its budget on the drawn input switch
+---------------------------------------------------------------
+
+The first extraction of the drawn sampler and input switch, on commit
+a985cc2, put about 170 fF a side on each bottom plate, wells and wiring
+included, against the plan's 120 fF. The input switch's isolated p-well
+(104.6 um2) and n-well (108.7 um2) both sit on the plate, because the
+switch bodies follow the plate, and their junctions alone add 92.6 fF at
+zero bias. The wells are already drawn tight round the four 80 um devices,
+and the plan's 120 fF counted them as about 40 fF. No change
+was made. ``make sampler-track`` on the extracted leaves gives 205.1 ps at
+slow and mid-rail against the 250 ps budget, 14.5 ps more than the
+schematic's estimate gave, and function_typical stays met. Tying the input
+switch's deep n-well to the plate in place of vdd would remove the pocket's
+57 fF junction, and was not tried.
+
+30. Summing-node capacitance over its budget
+--------------------------------------------
+
+The same extraction gave 69.7 fF on each summing node against the plan's
+15 fF of wiring. Of that, 43.1 fF lies between the two plates of Cs, the
+met4 to met3 overlap that Magic extracts beside the MIM device
+(doc/addbacks.rst), and 20.5 fF lies to vcm. A probe cell of the
+summing-node switch alone extracted 19.8 fF to vcm from its own finger
+strips, so the wiring beyond the switch and the capacitor is about 2 fF and
+within its budget. The two sides are equal to 0.01 fF. Nothing was changed,
+and the loop rows keep their margins on this extraction.
+
+31. Servo n-wells without their net
+-----------------------------------
+
+The add-back script's body check stopped on the extracted amplifier: the
+level servo pair's pfets have their bodies on xota_ta and xota_tb, and no
+n-well of the GDS carried either net. layout/amplifier.py merged those two
+wells into the supply n-wells it writes with no net property, so the
+well-junction script took them for vdd wells. It now writes every n-well
+of a signal net apart, with its net as property 1, and a layer-by-layer XOR
+against the former GDS is empty but for those two properties. Each well
+gets 14.4 fF to vss.
+
+32. Extraction through a configuration that names its own netlist
+-----------------------------------------------------------------
+
+``signoff extract`` on a configuration whose cell has an ``extracted`` key
+writes that given netlist to the target, headed "extracted by the project",
+in place of Magic's. An add-back built from it would carry every add-back
+twice. Extraction for the add-backs therefore runs through
+layout/extract.toml, which names no extracted netlist, and
+layout/addback.py refuses a netlist that Magic did not write. One
+extraction of the sampler read the wrong file while the leaf configuration
+was being changed, and the script stopped there.

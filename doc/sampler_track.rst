@@ -58,24 +58,32 @@ changes by at most 30% over the input range. The change is taken here as
 3. Results
 ----------
 
-The figures below come from ``make sampler-track`` (20 s of wall time) on
-commit ee9fa50. An earlier form of the cell had each init
-NMOS as two 4 um fingers at l=0.15, which selects the kit's nfet_01v8 bin
-for widths of 7 um and up and gives a negative Pclm, a fatal error in the
+The figures below come from ``make sampler-track`` on commit a985cc2, which
+runs the bench on the extracted sampler and input switches with the well
+and wire add-backs of doc/addbacks.rst (``scripts/sampler_track.py
+--extracted``), and with the kit's ngspice settings (ngbehavior=hsa and
+ng_nomodcheck) in each run folder's .spiceinit. The record before it was
+made on the schematic sampler with its estimated loads and without the
+kit's settings, on commit ee9fa50. Without them the kit's models read the
+switch differently: R_TG at slow peaked at 161 ohm there against 147 ohm
+here, on the same devices. An earlier form of the cell had each init NMOS
+as two 4 um fingers at l=0.15, which selects the kit's nfet_01v8 bin for
+widths of 7 um and up and gives a negative Pclm, a fatal error in the
 binned library. The init NMOS is now one 8 um finger.
 
 The switch resistances from the DC sweeps are listed below. Both sides give
-the same change, and the p side is listed.
+the same change, and the p side is listed. The DC readings depend on the
+devices alone, so the schematic gives the same figures.
 
-=================  ======  ======  ======  ============  =======  ======
-Corner             R_TG    R_TG    R_TG    R_TG largest  Change   R_p1e
-                   0.65 V  0.90 V  1.15 V  (at level)             0.9 V
-=================  ======  ======  ======  ============  =======  ======
-tt                 7       12      32      32 (1.15 V)   360%     23
-slow               8       28      110     161 (1.07 V)  1945%    49
-fast               6       8       14      14 (1.15 V)   125%     17
-fast_low_supply    8       13      25      25 (1.15 V)   223%     29
-=================  ======  ======  ======  ============  =======  ======
+=================  ======  ======  ======  ==============  =======  ======
+Corner             R_TG    R_TG    R_TG    R_TG largest    Change   R_p1e
+                   0.65 V  0.90 V  1.15 V  (at level)               0.9 V
+=================  ======  ======  ======  ==============  =======  ======
+tt                 6.7     11.9    31.9    31.9 (1.15 V)   376%     22.9
+slow               8.1     28.7    105.1   147.3 (1.07 V)  1724%    51.0
+fast               5.7     7.9     13.6    13.6 (1.15 V)   138%     15.9
+fast_low_supply    7.5     12.9    26.3    26.3 (1.15 V)   251%     28.4
+=================  ======  ======  ======  ==============  =======  ======
 
 All resistances are in ohm. The time figures from the step responses follow.
 The mid-rail figure is the worse side's larger of time constant and delay.
@@ -84,27 +92,31 @@ The mid-rail figure is the worse side's larger of time constant and delay.
 Corner             Mid-rail  Over range    Charged capacitance    Budget
                    (ps)      (ps)          (pF)
 =================  ========  ============  =====================  ===========
-tt                 122.7     119 to 159    1.59 to 1.64           not judged
-slow               190.6     171 to 410    1.72 to 1.77           met
-fast               99.5      98 to 105     1.46 to 1.48           not judged
-fast_low_supply    116.9     113 to 132    1.45 to 1.47           not judged
+tt                 129.7     126 to 169    1.69 to 1.73           not judged
+slow               205.1     182 to 415    1.82 to 1.87           met
+fast               104.8     103 to 111    1.55 to 1.57           not judged
+fast_low_supply    123.3     119 to 142    1.55 to 1.56           not judged
 =================  ========  ============  =====================  ===========
 
 The time constant over the charged capacitance is within 30% below and 1%
 above 50 ohm plus the two DC resistances at every corner and level, so the
 DC and transient readings are consistent.
 
-The time constant budget is met at slow with 59.4 ps to spare. The slow
-mid-rail figure is the p side's delay, and its time constant is 181.0 ps.
-Away from mid-rail the slow figure reaches 410 ps near the 161 ohm peak of
-R_TG at 1.07 V, where both halves of the input switch are weak.
+The time constant budget is met at slow with 44.9 ps to spare. The slow
+mid-rail figure is the p side's delay, and its time constant is 194.6 ps.
+Away from mid-rail the slow figure reaches 415 ps near the 147 ohm peak of
+R_TG at 1.07 V, where both halves of the input switch are weak. The
+extracted plate charges about 0.1 pF more than the schematic's estimate
+did (1.86 against 1.75 pF at slow), because the input switch's isolated
+p-well and n-well on the plate add 67 fF of junction a side on top of its
+devices' own, so the slow mid-rail figure rose from 190.6 ps.
 
-The 30% limit on the input switch resistance change is not met at any corner.
-R_TG changes by 1945% at slow (8 to 161 ohm), 360% at tt (7 to 32 ohm),
-223% at fast_low_supply (8 to 25 ohm) and 125% at fast (6 to 14 ohm). The
-second NMOS halves R_TG at the low end of the range and leaves the high end,
-where the PMOS halves carry it, so the change grows although every
-resistance falls.
+The 30% limit on the input switch resistance change is not met at any
+corner. R_TG changes by 1724% at slow (8.1 to 147.3 ohm), 376% at tt (6.7
+to 31.9 ohm), 251% at fast_low_supply (7.5 to 26.3 ohm) and 138% at fast
+(5.7 to 13.6 ohm). The second NMOS halves R_TG at the low end of the range
+and leaves the high end, where the PMOS halves carry it, so the change
+grows although every resistance falls.
 
 4. Sizes
 --------
@@ -114,8 +126,8 @@ slow and cold, bodies on the plate side included, since each half turns off
 over part of the 0.5 V range. A switch with a constant gate overdrive (a
 bootstrapped input switch) meets it by construction. Otherwise the budget
 can be restated on the change of the whole time figure over the range, which
-is 139% at slow (171 to 410 ps), 33% at tt, 17% at fast_low_supply and 7% at
-fast.
+is 128% at slow (182 to 415 ps on the extracted leaves), 34% at tt, 19% at
+fast_low_supply and 8% at fast.
 
 The cell as first drawn (one input NMOS and one p1e switch of each type of
 w=60 a side) gave 249.6 ps at slow and mid-rail, 0.4 ps inside the budget,

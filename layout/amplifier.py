@@ -1379,19 +1379,24 @@ def write_gds(shapes, regions, out_path, top_name=TOP):
 # Main
 # ------------------------------------------------------------------------------
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+def script_main(name, draw, default_out, doc, argv=None):
+    """Command line of a layout script: --root, --out, and its LayoutError as exit 1."""
+    parser = argparse.ArgumentParser(prog=f"layout/{name}", description=doc.splitlines()[0])
     parser.add_argument("--root", default=".", help="project root")
-    parser.add_argument("--out", default=OUT, help="GDS to write")
+    parser.add_argument("--out", default=default_out, help="GDS to write")
     args = parser.parse_args(argv)
+    out = Path(args.out) if Path(args.out).is_absolute() else Path(args.root) / args.out
     try:
-        assemble(args.root, Path(args.root) / args.out if not Path(args.out).is_absolute()
-                 else Path(args.out))
+        draw(args.root, out)
     except LayoutError as error:
-        print(f"amplifier.py: {error}", file=sys.stderr)
+        print(f"{name}: {error}", file=sys.stderr)
         return 1
-    print(f"amplifier.py: wrote {args.out}")
+    print(f"{name}: wrote {args.out}")
     return 0
+
+
+def main(argv=None):
+    return script_main("amplifier.py", assemble, OUT, __doc__, argv)
 
 
 if __name__ == "__main__":

@@ -19,7 +19,6 @@ beside the rows join a net's tracks.
     $PYTHON_EXE layout/bias.py [--out build/gds/bias.gds]
 """
 
-import argparse
 import sys
 from collections import defaultdict
 from pathlib import Path
@@ -29,7 +28,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from amplifier import (CHANNEL_MARGIN, DNWELL_MARGIN, ISLAND_GAP, POCKET_GAP,  # noqa: E402
                        POCKET_MARGIN, STUB_W, TRACK_PITCH, TRACK_W, TRUNK_MARGIN,
                        TRUNK_PITCH, Island, LayoutError, Shapes, Terminal, draw_resistors,
-                       inline, make_device, read_spice, snap, stacked, tap_ring, write_gds)
+                       inline, make_device, read_spice, snap, stacked, tap_ring, script_main, write_gds)
 
 
 # ------------------------------------------------------------------------------
@@ -421,18 +420,7 @@ def grown(box, margin):
 # ------------------------------------------------------------------------------
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--root", default=".", help="project root")
-    parser.add_argument("--out", default=OUT, help="GDS to write")
-    args = parser.parse_args(argv)
-    out = Path(args.out) if Path(args.out).is_absolute() else Path(args.root) / args.out
-    try:
-        assemble(args.root, out)
-    except LayoutError as error:
-        print(f"bias.py: {error}", file=sys.stderr)
-        return 1
-    print(f"bias.py: wrote {args.out}")
-    return 0
+    return script_main("bias.py", assemble, OUT, __doc__, argv)
 
 
 if __name__ == "__main__":

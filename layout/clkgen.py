@@ -16,7 +16,6 @@ wide tracks, each output drain on a wide stub with two vias.
     $PYTHON_EXE layout/clkgen.py [--out build/gds/clkgen.gds]
 """
 
-import argparse
 import sys
 from collections import defaultdict
 from pathlib import Path
@@ -25,7 +24,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from amplifier import (CHANNEL_MARGIN, ISLAND_GAP, STUB_W, TRACK_W, WELL_MARGIN,  # noqa: E402
                        Island, LayoutError, Shapes, Terminal, inline, make_device,
-                       read_spice, snap, tap_ring, write_gds)
+                       read_spice, snap, tap_ring, script_main, write_gds)
 
 
 # ------------------------------------------------------------------------------
@@ -288,18 +287,7 @@ def assemble(root, out_path):
 # ------------------------------------------------------------------------------
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--root", default=".", help="project root")
-    parser.add_argument("--out", default=OUT, help="GDS to write")
-    args = parser.parse_args(argv)
-    out = Path(args.out) if Path(args.out).is_absolute() else Path(args.root) / args.out
-    try:
-        assemble(args.root, out)
-    except LayoutError as error:
-        print(f"clkgen.py: {error}", file=sys.stderr)
-        return 1
-    print(f"clkgen.py: wrote {args.out}")
-    return 0
+    return script_main("clkgen.py", assemble, OUT, __doc__, argv)
 
 
 if __name__ == "__main__":

@@ -13,7 +13,6 @@ ring to vss closes the cell.
     $PYTHON_EXE layout/inswitch.py [--out build/gds/inswitch.gds]
 """
 
-import argparse
 import sys
 from collections import defaultdict
 from pathlib import Path
@@ -23,7 +22,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from amplifier import (CHANNEL_MARGIN, DNWELL_MARGIN, LICON, LICON_SP, NWELL_OVER,  # noqa: E402
                        POCKET_MARGIN, RING_GAP, RING_W, STUB_W, TRACK_W,
                        Island, LayoutError, Shapes, inline, make_device, read_spice, snap,
-                       tap_ring, write_gds)
+                       tap_ring, script_main, write_gds)
 
 
 # ------------------------------------------------------------------------------
@@ -211,18 +210,7 @@ def assemble(root, out_path):
 # ------------------------------------------------------------------------------
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--root", default=".", help="project root")
-    parser.add_argument("--out", default=OUT, help="GDS to write")
-    args = parser.parse_args(argv)
-    out = Path(args.out) if Path(args.out).is_absolute() else Path(args.root) / args.out
-    try:
-        assemble(args.root, out)
-    except LayoutError as error:
-        print(f"inswitch.py: {error}", file=sys.stderr)
-        return 1
-    print(f"inswitch.py: wrote {args.out}")
-    return 0
+    return script_main("inswitch.py", assemble, OUT, __doc__, argv)
 
 
 if __name__ == "__main__":

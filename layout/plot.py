@@ -1,5 +1,5 @@
 # ==============================================================================
-# plot.py  Layout plot of the drawn amplifier core
+# plot.py  Layout plot of a drawn leaf
 # ==============================================================================
 """Render a GDS to a small PNG with the kit's layer colours.
 

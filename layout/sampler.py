@@ -17,7 +17,6 @@ to vss closes the cell.
     $PYTHON_EXE layout/sampler.py [--out build/gds/sampler.gds]
 """
 
-import argparse
 import sys
 from collections import defaultdict
 from pathlib import Path
@@ -28,7 +27,7 @@ from amplifier import (CHANNEL_MARGIN, DNWELL_MARGIN, ENDCAP, LICON, MIM_TAB,  #
                        POCKET_GAP, POCKET_MARGIN, RING_GAP, RING_W, STUB_W, TAP_Y,
                        TRACK_PITCH, TRACK_W, TRUNK_MARGIN, TRUNK_PITCH, Island, LayoutError,
                        Shapes, draw_mims, inline, make_device, mirrored, read_spice, snap,
-                       tap_ring, write_gds)
+                       tap_ring, script_main, write_gds)
 
 
 # ------------------------------------------------------------------------------
@@ -414,18 +413,7 @@ def assemble(root, out_path):
 # ------------------------------------------------------------------------------
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--root", default=".", help="project root")
-    parser.add_argument("--out", default=OUT, help="GDS to write")
-    args = parser.parse_args(argv)
-    out = Path(args.out) if Path(args.out).is_absolute() else Path(args.root) / args.out
-    try:
-        assemble(args.root, out)
-    except LayoutError as error:
-        print(f"sampler.py: {error}", file=sys.stderr)
-        return 1
-    print(f"sampler.py: wrote {args.out}")
-    return 0
+    return script_main("sampler.py", assemble, OUT, __doc__, argv)
 
 
 if __name__ == "__main__":

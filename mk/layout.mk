@@ -19,15 +19,6 @@ $(LAYOUT_GDS): layout/amplifier.py $(LAYOUT_CELLS)
 gds: $(LAYOUT_GDS)
 
 # ------------------------------------------------------------------------------
-# Plot
-# ------------------------------------------------------------------------------
-
-$(LAYOUT_PLOT): $(LAYOUT_GDS) layout/plot.py
-	$(PYTHON_EXE) layout/plot.py $(LAYOUT_GDS) $@
-
-layout-plot: $(LAYOUT_PLOT)
-
-# ------------------------------------------------------------------------------
 # Drawn leaves
 # ------------------------------------------------------------------------------
 # Each leaf script draws its own cell from its subcircuit, with the device,
@@ -40,3 +31,12 @@ build/gds/%.gds: layout/%.py layout/amplifier.py cells/%.spice
 	$(PYTHON_EXE) layout/$*.py --out $@
 
 leaves: $(LEAF_GDS)
+
+# ------------------------------------------------------------------------------
+# Plot
+# ------------------------------------------------------------------------------
+
+doc/%_layout.png: build/gds/%.gds layout/plot.py
+	$(PYTHON_EXE) layout/plot.py $< $@
+
+layout-plot: $(LAYOUT_PLOT) $(LEAVES:%=doc/%_layout.png)

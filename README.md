@@ -138,12 +138,14 @@ Both install the Python packages of requirements.txt into a virtual
 environment under build/venv and stop with a message when a tool is missing.
 `make check` runs the unit tests, synthesises thctl from rtl/thctl.sv and
 checks the gate netlist against cells/thctl_gates.v, takes it through the
-OpenROAD flow to the routed netlist, draws the amplifier's GDS with
-layout/amplifier.py and its well junctions with layout/wells.py, runs
-`signoff run` on every configuration in signoff/ (aloholdr.toml and
-amplifier.toml), prints signoff/pending once and then the time each bench
-took. The sign-off command
-`signoff` is a tool that the project needs and does not contain. Its last
+OpenROAD flow to the routed netlist, draws the five leaves (amplifier,
+sampler, inswitch, bias and clkgen) with their scripts under layout/,
+extracts each and appends its well junctions and wire estimates with
+layout/addback.py, runs `signoff run` on every configuration in signoff/
+(aloholdr.toml, amplifier.toml, sampler.toml, inswitch.toml, bias.toml and
+clkgen.toml), prints signoff/pending once and then the time each bench
+took. The sign-off command `signoff` is a tool that the project needs and
+does not contain. Its last
 line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that everything that failed is listed in signoff/pending, which `make check`
 accepts while the design is open. `make check` fails unless every
@@ -160,13 +162,14 @@ Targets outside CI:
 | `make model` | builds the real-number model in Verilator | |
 | `make plots` | plots doc/held_step.png, doc/loop_gain.png and doc/trim_transfer.png from the run folders of the last `make check` | doc/datasheet.rst, section 6 |
 | `make gds` | draws build/gds/amplifier.gds | |
-| `make layout-plot` | plots the layout to doc/amplifier_layout.png | |
-| `make wells` | rebuilds cells/amplifier_wells.spice from the GDS | |
-| `make wells-table` | extracts the amplifier and tabulates the capacitance on its budgeted nodes | doc/datasheet.rst, section 8 |
+| `make leaves` | draws build/gds/sampler.gds, inswitch.gds, bias.gds and clkgen.gds | |
+| `make layout-plot` | plots each leaf's layout to doc/CELL_layout.png | |
+| `make addback` | extracts each leaf and appends its well junctions and wire estimates, build/addback/CELL.spice | |
+| `make addback-table` | tabulates the well and wire add-backs of every leaf | doc/addbacks.rst |
 | `make crossings` | each block's shortest bench at the supply, temperature and passive crossings | doc/crossings.rst |
 | `make resistor-noise` | each res_high_po model used against 4kT/R in .noise | doc/resistor_noise.rst |
 | `make device-sweep` | body-tied lvt Vgs at the three corners | doc/device_sweep.rst |
-| `make sampler-track` | the sampler's track time constant and switch resistance | doc/sampler_track.rst |
+| `make sampler-track` | the track time constant and switch resistance of the extracted sampler and input switches | doc/sampler_track.rst |
 | `make offset-spread` | offset before trim on 60 mismatch samples, extracted and schematic | doc/datasheet.rst, section 6 |
 | `make spectrum` | a coherent near-Nyquist sine on the macro and on the model at each corner | doc/spectrum.rst |
 
@@ -174,18 +177,18 @@ Targets outside CI:
 
 | Folder | Contents |
 |---|---|
-| cells | one hand-written SPICE subcircuit a leaf block, cells/amplifier.spice wrapping the drawn ota, trimres and cmfb, cells/aloholdr.spice wiring them, cells/thctl_gates.v synthesised from rtl/thctl.sv, cells/thctl.spice generated from the flow's routed netlist, cells/amplifier_wells.spice generated from the GDS by layout/wells.py |
-| layout | the amplifier's layout script, its plot and the well junction script, for klayout.db |
+| cells | one hand-written SPICE subcircuit a leaf block, cells/amplifier.spice wrapping the drawn ota, trimres and cmfb, cells/inswitch.spice the input switch of one side, cells/aloholdr.spice wiring them, cells/thctl_gates.v synthesised from rtl/thctl.sv, cells/thctl.spice generated from the flow's routed netlist |
+| layout | a klayout.db script for each drawn leaf (amplifier, sampler, inswitch, bias, clkgen), the plot script, the well junction and add-back scripts, the hand-written wire estimates and the extraction's own configuration |
 | rtl | control logic in SystemVerilog |
 | constraints | timing constraints of the control logic |
 | model | real-number model of the macro and its Verilator bench, in SystemVerilog |
 | benches | ngspice decks, one for each sign-off bench |
 | aloholdr | measurement posts, tester procedure, trim bench, model runner, model bench, spectrum bench, SFDR and SNDR in Python |
 | scripts | logic synthesis, OpenROAD flow and netlisting, logic bench, sweeps, crossings, spectra, SFDR terms, plots, typical run |
-| signoff | sign-off configurations of the macro and the drawn amplifier, the locked limits and the pending list |
+| signoff | sign-off configurations of the macro and of each drawn leaf, the locked limits and the pending list |
 | crossings | the configuration of the passive crossings, outside CI |
 | spectrum | the configuration of the spectrum bench, outside CI |
 | tests | unit tests, test cases and planted faults |
-| doc | datasheet, design review, failure notes, sweep, crossing, noise, spectrum and transient step records, plots |
+| doc | datasheet, design review, failure notes, add-back, sweep, crossing, noise, spectrum and transient step records, plots |
 
 The datasheet is doc/datasheet.rst.
