@@ -22,10 +22,11 @@ common-source node vs2 at vt, 0.20 V from iref through res_high_po, by
 setting the first-stage tail current. A switched-capacitor CMFB sets the
 output common mode. The control block thctl sequences power-down and
 decodes the 5-bit trim code into binary shunt branches across the
-first-stage loads. The OTA, its trim loads and the CMFB are drawn as one
-cell, the amplifier. The sampler, the clock generator and the bias stay
-schematic, and thctl is placed and routed in sky130_fd_sc_hd cells by the
-kit's stock OpenROAD flow. A real-number SystemVerilog model of the macro,
+first-stage loads. Five leaves are drawn: the amplifier (the OTA, its trim
+loads and the CMFB), the sampler, the input switch of each side, the bias
+and the clock generator. thctl is placed and routed in sky130_fd_sc_hd
+cells by the kit's stock OpenROAD flow. The wiring between the leaves is
+drawn only with the macro, and until then it is an estimate. A real-number SystemVerilog model of the macro,
 characterised from transistor simulations at each corner, gives the
 records too long for transistor runs.
 
@@ -415,17 +416,17 @@ The plot is made by ``make layout-plot``.
 
 Magic extracts each isolated p-well as a plain area capacitance of
 0.12 fF/um2 to its ring, with no sidewall and no bias dependence.
-layout/wells.py measures each pocket in the GDS, estimates its pw2dn
-junction at zero bias from the kit's area and sidewall figures, and writes
-the difference as capacitors to vdd in cells/amplifier_wells.spice, which
-aloholdr_core places outside the drawn cell. Sign-off rebuilds that file
-from the GDS and compares it with the committed one. The capacitance on the
-budgeted nodes is listed below, from ``make wells-table`` on commit
-3eaa7db. Its amplifier netlists are those of the sign-off run, and its
-layout script draws a GDS whose XOR with the sign-off run's, layer by
-layer in klayout.db, is empty. The schematic column is the estimate that the schematic carried before the drawing, wells
-and wiring together. Device junctions and gates are in the device models
-and are not listed.
+layout/wells.py measures each pocket in the GDS and estimates its pw2dn
+junction at zero bias from the kit's area and sidewall figures, and
+layout/addback.py appends the difference as capacitors to vdd to the
+amplifier's extracted netlist, which every configuration simulates through
+its ``extracted`` key (doc/addbacks.rst). No ideal element stands in the
+schematic, so the macro's LVS can compare all of it. The capacitance on
+the budgeted nodes is listed below, from ``make wells-table`` on commit
+3eaa7db, before the other leaves were drawn. The add-backs of the four
+pockets are the same today. The schematic column is the estimate that the
+schematic carried before the drawing, wells and wiring together. Device
+junctions and gates are in the device models and are not listed.
 
 ======  ========  ===========  =========  ========  ==========  ===========
 Node    Pocket    Schematic    Extracted  Added     Total       Plan budget
@@ -442,6 +443,82 @@ vctl    none      10 fF        91.8 fF    0         91.8 fF     none
 The stage-1 and stage-2 pockets are 133 and 134 um2 against the plan's 120
 and 110 um2. Their nodes are common-mode nodes of the differential loop, and
 the level loop keeps its row with the added junctions.
+
+8.1 Sampler, input switch, bias and clock generator
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The other four leaves are drawn by layout/sampler.py, layout/inswitch.py,
+layout/bias.py and layout/clkgen.py (``make leaves``), each from its own
+subcircuit, with the device, contact, well and tap helpers of
+layout/amplifier.py. The sampler's halves are mirrored about one vertical
+axis, with the capacitors above a row of summing-node and flip-around
+switches and equal plate and summing-node wiring on both sides. The input
+switch is one side's transmission gate, its NMOS in an isolated p-well and
+its PMOS in an n-well, both on the plate, and the macro places one
+instance a side between the input pin and the sampler's plate port. The
+bias puts its four lvt replicas in isolated p-wells of their own beside
+its PMOS row, and its res_high_po strips in one column. The clock
+generator stacks each gate's PMOS over its NMOS. Every finger is its own
+device. Each leaf has its own configuration, in which Magic's full rules
+and the kit's KLayout deck find no error and LVS matches, with one row on
+the leaf extracted: function_typical for the sampler and the input switch,
+the power-down current for the bias and settling for the clock generator.
+The areas that LVS reports are listed below.
+
+==========  ===========  ==============
+Leaf        Area (um2)   Configuration
+==========  ===========  ==============
+amplifier   16575        amplifier.toml
+sampler     3417         sampler.toml
+inswitch    604          inswitch.toml
+bias        4812         bias.toml
+clkgen      1011         clkgen.toml
+==========  ===========  ==============
+
+.. image:: sampler_layout.png
+   :width: 240
+
+.. image:: inswitch_layout.png
+   :width: 120
+
+.. image:: bias_layout.png
+   :width: 160
+
+.. image:: clkgen_layout.png
+   :width: 120
+
+Each leaf's extracted netlist carries its well junctions and its share of
+the estimated wiring between leaves, appended by layout/addback.py, which
+doc/addbacks.rst tabulates with the basis of each estimate. The wiring
+between leaves is drawn only with the macro, which will replace these
+estimates with its extraction. The nodes that set the track and the loop
+are listed below, summed over every leaf that carries them, from the
+extractions of commit a985cc2. Extracted is Magic's capacitance on the
+net, added is the appended junctions and wire estimate, and gate and
+junction capacitance of the devices is in their models.
+
+==============  ===========  =========  ========  ========  =============
+Net             Schematic    Extracted  Added     Total     Plan budget
+                estimate
+==============  ===========  =========  ========  ========  =============
+bpp, bpn        120 fF       196.9 fF   94.3 fF   291.1 fF  120 fF
+sump, sumn      10 fF        89.3 fF    2.7 fF    92.0 fF   15 fF wiring
+p1              20 fF        48.4 fF    21.0 fF   69.4 fF   none
+p1_b            20 fF        52.9 fF    21.8 fF   74.7 fF   none
+p1e             15 fF        35.7 fF    10.9 fF   46.6 fF   none
+p2              15 fF        42.9 fF    14.5 fF   57.4 fF   none
+p2_b            15 fF        27.6 fF    15.4 fF   42.9 fF   none
+==============  ===========  =========  ========  ========  =============
+
+The plate's figure holds 77.7 fF across the open input switch, from the
+input to the plate, and 43.1 fF between the plates of Cs, neither of which
+loads the plate to ground in track. The rest, about 170 fF a side against
+the plan's 120 fF, is mostly the input switch's own p-well and n-well on
+the plate (doc/failures.rst, note 29). The summing node's figure holds the
+same 43.1 fF between the plates of Cs, and about 20 fF of the summing-node
+switch's own strips to vcm (note 30). The phase lines count both input
+switches. The track time constant at slow and mid-rail on these
+extractions is 205.1 ps against its 250 ps budget (doc/sampler_track.rst).
 
 9. Model
 --------
@@ -624,14 +701,18 @@ resistors are enabled. Every configuration enables them, and ``make
 resistor-noise`` holds each model used, in both libraries, to 4kT/R
 (doc/resistor_noise.rst).
 
-Every finger of the drawn amplifier is its own device in the extraction,
-with its own mismatch draw.
+Every finger of the five drawn leaves is its own device in the extraction,
+with its own mismatch draw. The extracted names of the devices differ from
+the schematic's, so a mismatch sample draws differently on the extracted
+leaves than it did with the sampler, bias and clock generator as
+schematic.
 
 11. Open items
 --------------
 
 signoff/pending lists two open items. The input switch's resistance spread
-over the input range misses the plan's 30% (section 9 and
+over the input range misses the plan's 30%, 8.1 to 147.3 ohm at slow on
+the extracted sampler and input switches (section 9 and
 doc/sampler_track.rst). The model's SFDR on a near-Nyquist record is 3.08 dB
 below the transistors' at fast (80.66 against 83.74 dB), outside the 1 dB
 that the plan asks, and within 1 dB at tt and slow. The model lacks the
@@ -640,5 +721,8 @@ the flip-around switches carry to the outputs (section 9 and
 doc/spectrum.rst).
 
 The trim range at slow is 11.5 to 12.9 mV (section 5), which no row judges,
-since the trim rows are set at typical. The routed wires of thctl and the
-junctions of its cells are not in the transistor netlist.
+since the trim rows are set at typical. The wires inside thctl's routed
+block and the junctions of its cells are not in the transistor netlist.
+Its outputs clk_g_b, init, init_b and pd_a carry the wire estimates
+between leaves of doc/addbacks.rst, as every net between leaves does until
+the macro is drawn.

@@ -81,3 +81,37 @@ tolerance of 0.29 mV. The trim bench's former step was the default of its
 ``.tran 10p 720n`` line, 10 ps. The model bench's step is that of its
 whole-circuit run (benches/model_steps.sp). Its block decks keep their own
 steps.
+
+3. Recheck on the extracted leaves
+----------------------------------
+
+Once sampler, inswitch, bias and clkgen were drawn, each bench ran again at
+tt on commit a985cc2 with all five leaves extracted and their add-backs
+appended, once at its former step and once at the step taken, on two
+copies of that commit that differ only in the ``tran`` lines. The runs
+were ``signoff sim signoff/aloholdr.toml BENCH --corner tt``, the trim
+bench with ``--samples 2 -j 1`` and its figures from sample 1. Up to
+sixteen such runs shared the machine's eight cores, which leaves the user
+times below as they are but not the wall times. The table gives each
+bench's figure at both steps, the change and the tolerance, a tenth of the
+margin of the former step's figure.
+
+===========  ===============  ======  ========  ======  ========  ======  =========  ==========
+Bench        Figure           Former  Figure    Taken   Figure    Change  Tolerance  CPU, s
+                              step                                                   former,
+                                                                                     taken
+===========  ===============  ======  ========  ======  ========  ======  =========  ==========
+settle       error_mv         20 ps   0.0012    500 ps  0.0032    0.0020  0.200      379, 36
+function     error_mv         20 ps   1.479     70 ps   1.258     0.221   0.242      405, 121
+function_tt  error_mv         20 ps   2.442     40 ps   2.453     0.012   0.146      641, 253
+power        track_mw         20 ps   2.609     500 ps  2.609     0.000   0.439      277, 30
+powerdown    current_ua       20 ps   0.1312    500 ps  0.1261    0.0051  0.187      246, 24
+trim         offset_after_mv  10 ps   1.2108    500 ps  1.2172    0.0063  0.029      1104, 67
+model        held_error_mv    20 ps   0.0306    100 ps  0.0742    0.0436  0.197      494, 276
+startup      first_error_mv   20 ps   0.0076    500 ps  0.0063    0.0013  0.199      741, 76
+===========  ===============  ======  ========  ======  ========  ======  =========  ==========
+
+Every step taken keeps its figure within the tolerance, so no step was
+changed. The function bench comes closest, 0.221 against 0.242 mV. The
+trim ranges moved by at most 0.003 mV (tolerance 0.32 mV), and the startup
+bench's time_ns read 145.9 ns at both steps.
