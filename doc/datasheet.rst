@@ -130,15 +130,15 @@ The start-up bench holds a 0.49 V differential input and releases pd at
 three clock phases. Each run lasts about 300 ns after init falls, and the
 mean of its last three held samples is the reference. The sign-off run of
 section 6 gave the figures below, each the worst of the three release
-phases, with the amplifier extracted.
+phases, with every leaf extracted.
 
 ======  ================  =======================  =================
 Corner  Release to first  First sample after init  Its common mode
         within 2 mV       from reference           from vcm
 ======  ================  =======================  =================
-tt      145.9 ns          0.008 mV                 12.8 mV
-slow    145.9 ns          0.021 mV                 16.7 mV
-fast    145.9 ns          0.022 mV                 15.1 mV
+tt      145.9 ns          0.006 mV                 13.1 mV
+slow    145.9 ns          0.028 mV                 18.0 mV
+fast    145.9 ns          0.031 mV                 17.3 mV
 ======  ================  =======================  =================
 
 After init the common-mode error halves each cycle. benches/cm_step.sp
@@ -159,7 +159,7 @@ switch at the supply end and a chain of 8, 4, 2 or 1 equal res_high_po unit
 strips of about 19 kohm, so the weights are binary by construction. The
 transfer of the ten mismatch samples at typical is plotted below. In the
 sign-off run of section 6 the full code of 15 steps moved the output by
-17.57 to 18.56 mV at typical, and the largest step was at most 1.10 times
+17.73 to 18.79 mV at typical, and the largest step was at most 1.11 times
 the mean step. The step follows the first stage's gain, so the range moves with the
 corner. The trim bench run at the other corners on the same ten fixed-seed mismatch
 samples (``signoff sim signoff/aloholdr.toml trim --corner slow`` and
@@ -196,13 +196,14 @@ reading, repeated at the end, moved by more than 0.05 mV.
 -----------------------------
 
 Every figure below comes from one sign-off run, the whole of ``make check``
-in ``.ci/run`` on a clean clone of commit 23f88a7, unless the row says
+in ``.ci/run`` on a clean clone of commit d25b427, unless the row says
 otherwise. The source column says what was simulated. On the extracted
-core, the amplifier (ota, trimres and cmfb) is the netlist that signoff
-extracts from the GDS of layout/amplifier.py, capacitance only, with the
-well junctions of section 8 added back. bias, sampler and clkgen are
-schematic with estimated wire loads, and thctl is the routed netlist of
-section 7 in every transistor run. Model figures come from the real-number
+leaves, the amplifier (ota, trimres and cmfb), the sampler, both input
+switches, the bias and the clock generator are each the netlist that
+Magic extracts from the leaf's GDS, capacitance only, with its well
+junctions and its share of the estimated wiring between leaves appended
+(section 8.1 and doc/addbacks.rst). thctl is the routed netlist of section
+7 in every transistor run. Model figures come from the real-number
 model of section 9 with the parameters that its bench took at the same
 corner. Worst is the worst over the corners or mismatch samples that the
 row names. The two start-up rows after init are the project's own.
@@ -210,25 +211,25 @@ row names. The two start-up rows after init are the project's own.
 ========================  ================  ==========  ========  ======================
 Figure                    Limit             Worst       Corner    Source
 ========================  ================  ==========  ========  ======================
-Settling error, 22 ns     at most 2 mV      0.0106 mV   slow      extracted core
-Open-loop gain            at least 50 dB    56.73 dB    slow      extracted core
-Loop phase margin         at least 55 deg   70.49 deg   fast      extracted core
-CM loop phase margin      at least 55 deg   81.13 deg   fast      extracted core
-Level loop margin         at least 55 deg   59.86 deg   fast      extracted core
-Offset after trim         at most 1.5 mV    1.02 mV     tt        extracted core
-Trim range, positive      at least 15 mV    17.57 mV    tt        extracted core
-Trim range, negative      at least 15 mV    17.82 mV    tt        extracted core
-Start-up                  at most 200 ns    145.9 ns    all       extracted core
-First sample after init   at most 2 mV      0.022 mV    fast      extracted core
-Its common mode           at most 50 mV     16.66 mV    slow      extracted core
-Power, tracking           at most 7 mW      2.59 mW     tt        extracted core
-Power-down current        at most 2 uA      0.83 uA     fast      extracted core
-Near-Nyquist sine         at most 3.9 mV    2.12 mV     tt        extracted core
-DC levels                 at most 3.9 mV    1.70 mV     tt        extracted core
-Model agreement, 22 ns    at most 2 mV      0.30 mV     tt        model, extracted core
-SFDR near Nyquist         at least 56 dB    60.13 dB    slow      model
+Settling error, 22 ns     at most 2 mV      0.0085 mV   slow      extracted leaves
+Open-loop gain            at least 50 dB    56.92 dB    slow      extracted leaves
+Loop phase margin         at least 55 deg   71.64 deg   fast      extracted leaves
+CM loop phase margin      at least 55 deg   81.89 deg   fast      extracted leaves
+Level loop margin         at least 55 deg   61.40 deg   fast      extracted leaves
+Offset after trim         at most 1.5 mV    1.32 mV     tt        extracted leaves
+Trim range, positive      at least 15 mV    17.98 mV    tt        extracted leaves
+Trim range, negative      at least 15 mV    17.73 mV    tt        extracted leaves
+Start-up                  at most 200 ns    145.9 ns    all       extracted leaves
+First sample after init   at most 2 mV      0.031 mV    fast      extracted leaves
+Its common mode           at most 50 mV     18.01 mV    slow      extracted leaves
+Power, tracking           at most 7 mW      2.61 mW     tt        extracted leaves
+Power-down current        at most 2 uA      0.82 uA     fast      extracted leaves
+Near-Nyquist sine         at most 3.9 mV    2.45 mV     tt        extracted leaves
+DC levels                 at most 3.9 mV    1.52 mV     fast      extracted leaves
+Model agreement, 22 ns    at most 2 mV      0.50 mV     slow      model, extr. leaves
+SFDR near Nyquist         at least 56 dB    59.64 dB    slow      model
 SFDR near Nyquist         not judged        60.00 dB    slow      extracted core
-Output noise              at most 250 uV    217.96 uV   slow      extracted, .noise est.
+Output noise              at most 250 uV    211.43 uV   slow      extr. leaves, .noise
 Logic bench failures      0                 0           none      RTL in Icarus
 Unknowns after reset      0                 0           none      RTL in Icarus
 Setup slack, 5% derate    at least 0 ns     21.92 ns    slow lib  routed logic, OpenSTA
@@ -237,56 +238,69 @@ Routing and DRC           0 violations      0           none      routed logic
 ========================  ================  ==========  ========  ======================
 
 The trim figures are the worst of 10 fixed-seed mismatch samples, whose
-offset before trim spread from -3.64 to 3.97 mV. ``make offset-spread``
+offset before trim spread from -5.04 to 4.33 mV. The extracted leaves
+order and name their devices otherwise than the schematics, so the same
+seeds draw other samples than in the runs before the leaves were drawn,
+where the spread was -3.64 to 3.97 mV. ``make offset-spread``
 reads the offset before trim at the operating point of 60 samples at
 typical. On commit d66f455, before the start-up mend and the OTA's hold
 load, it gave a sigma of 4.02 mV on the extracted core and 3.96 mV on the
 schematic, so 3 sigma is 12 mV, the plan's budget, and the extraction does
-not widen it. The near-Nyquist run fitted an aperture delay of 0.085 ns.
+not widen it. ``make offset-spread`` was not rerun on the extracted leaves.
+The near-Nyquist run fitted an aperture delay of 0.116 ns.
 SFDR and output noise are stretch rows. The model's SFDR is model.sfdr_db,
 a 1024-sample sine on the model alone, from the sign-off run. The
 transistors' SFDR is not a sign-off figure. It comes from ``make
 spectrum`` on commit 8aa364a (64 samples at 9.69 MHz, where the model reads
-60.38 dB on the same record), section 9 and doc/spectrum.rst. Output noise
+60.38 dB on the same record), section 9 and doc/spectrum.rst, with the
+amplifier extracted and the other leaves schematic, and was not rerun on
+the extracted leaves. Output noise
 is a .noise estimate of the hold phase plus the sampled kT/C, because
 ngspice has no periodic noise analysis. The model agreement row compares the
 model with a whole-circuit transient at each corner.
 
-The same run took 356 s of wall time and 24.2 CPU-minutes on 8 cores for
-the whole of ``.ci/run``, against 1025 s and 115 CPU-minutes on commit
-aa0a223. The transient benches run at the largest step that keeps their
-typical figures within a tenth of their rows' margins
-(doc/transient_steps.rst), and the trim search runs 560 ns in place of
-720 ns. ``make check`` prints each bench's time from its run folders, as
-below for this run. Each time spans the oldest to the newest file of each
-run folder, which is close to the run's CPU time, since each ngspice
-process runs on one thread and each run had a core of its own.
+The same run took 975 s of wall time and 47.1 CPU-minutes on 8 cores for
+the whole of ``.ci/run``, against 259 s and 18.6 CPU-minutes on commit
+a38c01f, before the leaves were drawn, and against the budget of 150
+CPU-minutes. The transient benches run at the largest step that keeps
+their typical figures within a tenth of their rows' margins, rechecked on
+the extracted leaves (doc/transient_steps.rst), and the trim search runs
+560 ns. ``make check`` prints each bench's time from its run folders, as
+below for this run, over all six configurations. Each time spans the
+oldest to the newest file of each run folder, which is close to the run's
+CPU time, since each ngspice process runs on one thread and each run had a
+core of its own.
 
 ===========  ====  =======  =====
 Bench        Runs  Minutes  Share
 ===========  ====  =======  =====
-model        3     7.7      35.1%
-function     3     3.3      15.1%
-function_tt  1     2.9      13.0%
-trim         10    2.7      12.4%
-startup      3     1.8      8.3%
-flow         1     1.0      4.8%
-settle       3     0.7      3.1%
-the rest     32    1.8      8.2%
-all          56    21.9     100%
+model        3     13.4     30.2%
+function_tt  3     11.5     26.0%
+function     3     5.3      12.1%
+trim         10    4.8      10.8%
+startup      3     2.5      5.7%
+settle       6     2.0      4.6%
+flow         1     1.0      2.3%
+the rest     34    3.7      8.3%
+all          63    44.2     100%
 ===========  ====  =======  =====
+
+function_tt runs once in each of aloholdr.toml, sampler.toml and
+inswitch.toml, and settle in aloholdr.toml and clkgen.toml. The leaf
+configurations run one after the other, so they add more wall time than
+CPU time.
 
 The drawn amplifier has its own configuration, signoff/amplifier.toml, in
 which the stability row is judged on the extracted core at every corner with
-the rest of the core as schematic. It gave the phase margins below in the
-same run.
+the other leaves extracted too. It gave the phase margins below in the same
+run.
 
 ======  =============  ==========
 Corner  Phase margin   Unity gain
 ======  =============  ==========
-tt      70.67 deg      214 MHz
-slow    75.40 deg      103 MHz
-fast    70.49 deg      247 MHz
+tt      71.68 deg      196 MHz
+slow    75.82 deg      96 MHz
+fast    71.64 deg      227 MHz
 ======  =============  ==========
 
 The plots below are made by ``make plots`` from the run folders of the
@@ -323,26 +337,28 @@ corner.
 ======  =========  ============  ============  ==========  ============
 Corner  OTA noise  Sampled kT/C  Output noise  Unity gain  Phase margin
 ======  =========  ============  ============  ==========  ============
-tt      186.8 uV   91.0 uV       207.8 uV      214 MHz     70.67 deg
-slow    202.7 uV   80.2 uV       218.0 uV      103 MHz     75.40 deg
-fast    192.9 uV   99.4 uV       217.0 uV      247 MHz     70.49 deg
+tt      180.8 uV   91.0 uV       202.4 uV      196 MHz     71.68 deg
+slow    195.6 uV   80.2 uV       211.4 uV      96 MHz      75.82 deg
+fast    186.4 uV   99.4 uV       211.2 uV      227 MHz     71.64 deg
 ======  =========  ============  ============  ==========  ============
 
-The worst output noise, 218.0 uV at slow, is 32.0 uV under the 250 uV row.
-The start-up mend's four-times bias masters add about 2 uV at slow against
-the runs of the hold load alone (215.3 uV on commit 288edae). The same
-sign-off run gave the other loop, gain and settling rows below.
+The worst output noise, 211.4 uV at slow, is 38.6 uV under the 250 uV row,
+6.5 uV less than on the schematic leaves of commit 23f88a7, because the
+extracted plates load the loop more in hold. The start-up mend's
+four-times bias masters add about 2 uV at slow against the runs of the hold
+load alone (215.3 uV on commit 288edae). The same sign-off run gave the
+other loop, gain and settling rows below.
 
 ============================  ==========  ==========  ==========  ===============
 Figure                        tt          slow        fast        Limit
 ============================  ==========  ==========  ==========  ===============
-CM loop phase margin          83.88 deg   86.02 deg   81.13 deg   at least 55 deg
-Level loop margin             62.41 deg   71.40 deg   59.86 deg   at least 55 deg
-Open-loop gain                62.30 dB    56.73 dB    61.96 dB    at least 50 dB
-Settling error, 22 ns         0.0030 mV   0.0106 mV   0.0037 mV   at most 2 mV
+CM loop phase margin          84.37 deg   86.38 deg   81.89 deg   at least 55 deg
+Level loop margin             63.75 deg   71.87 deg   61.40 deg   at least 55 deg
+Open-loop gain                62.29 dB    56.92 dB    61.99 dB    at least 50 dB
+Settling error, 22 ns         0.0032 mV   0.0085 mV   0.0034 mV   at most 2 mV
 ============================  ==========  ==========  ==========  ===============
 
-The level loop at fast keeps the smallest margin of any row, 4.86 degrees.
+The level loop at fast keeps the smallest margin of any row, 6.40 degrees.
 At slow, on commit 288edae, the held output stayed within 2 mV of its final
 value from 11.3 ns after the hold edge, against 7.1 ns on commit d5cbbe1
 without the added load, in the settle bench's waveform. In track the output
@@ -550,7 +566,7 @@ vcm +/- y/2.
 
 The model bench (aloholdr/model_bench.py, the command bench model) takes
 each parameter at its own corner from block simulations of the signed-off
-netlist, the extracted core with the routed thctl. The table lists where
+netlist, the five extracted leaves with the routed thctl. The table lists where
 each comes from.
 
 ==================  ===========================================================
@@ -588,35 +604,38 @@ mid-rail.
 ==================  ================  ================  ================
 Figure              tt                slow              fast
 ==================  ================  ================  ================
-Gain A0             62.34 dB          56.77 dB          62.02 dB
-Unity gain          213.7 MHz         102.9 MHz         246.5 MHz
-Phase margin        70.67 deg         75.40 deg         70.49 deg
-beta                0.870             0.883             0.856
-Slew rate           0.116 V/ns        0.052 V/ns        0.133 V/ns
-Offset V_os         0.200 mV          0.173 mV          0.236 mV
-Trim step           1.228 mV          0.825 mV          1.713 mV
-a2                  3.2e-6 /V         3.4e-6 /V         1.9e-5 /V
-a3                  -1.20e-3 /V2      1.53e-3 /V2       -1.41e-3 /V2
-Sampling gain       0.99842           0.99893           0.99860
-Aperture            0.263 ns          0.349 ns          0.229 ns
-R_TG                7.5 to 33.2 ohm   8.3 to 121.1 ohm  6.7 to 15.3 ohm
-R_p1e               24.3 ohm          48.9 ohm          18.3 ohm
+Gain A0             62.33 dB          56.95 dB          62.04 dB
+Unity gain          196.4 MHz         96.3 MHz          226.9 MHz
+Phase margin        71.68 deg         75.82 deg         71.64 deg
+beta                0.860             0.874             0.846
+Slew rate           0.108 V/ns        0.049 V/ns        0.124 V/ns
+Offset V_os         0.182 mV          0.170 mV          0.198 mV
+Trim step           1.241 mV          0.837 mV          1.725 mV
+a2                  8.3e-6 /V         6.1e-5 /V         1.3e-5 /V
+a3                  -1.06e-3 /V2      1.79e-3 /V2       -1.29e-3 /V2
+Sampling gain       0.99851           0.99857           0.99868
+Aperture            0.308 ns          0.411 ns          0.258 ns
+R_TG                7.5 to 33.2 ohm   8.4 to 124.3 ohm  6.7 to 15.1 ohm
+R_p1e               24.3 ohm          50.1 ohm          18.2 ohm
 C_s                 1.013 pF          1.140 pF          0.894 pF
-C_p                 0.393 to 0.417    0.292 to 0.361    0.446 to 0.458
+C_p                 0.475 to 0.500    0.362 to 0.440    0.531 to 0.543
                     pF                pF                pF
-Track delay         124.3 ps          184.6 ps          104.4 ps
-Held error          0.304 mV          0.280 mV          0.030 mV
-SFDR                74.95 dB          60.13 dB          80.63 dB
+Track delay         131.4 ps          196.6 ps          110.8 ps
+Held error          0.074 mV          0.505 mV          0.087 mV
+SFDR                74.63 dB          59.64 dB          81.23 dB
 ==================  ================  ================  ================
 
 The agreement holds because the terms that set the held value at 22 ns,
 A0 beta, the sampling gain and the offset, come from the same corner. The
-sampling gain is 0.09 to 0.16% below 1, because the summing-node switches'
+sampling gain is 0.13 to 0.15% below 1, because the summing-node switches'
 channel charge splits through the input switch as p1e opens
 (doc/failures.rst, note 21). The residual is largest at slow.
 
 The plate parasitic changes with the input voltage. At slow it rises from
-0.29 pF at 0.65 V to 0.36 pF near 1.05 V, where R_TG peaks. It is taken
+0.36 pF at 0.65 V to 0.44 pF near 1.05 V, where R_TG peaks. On the
+extracted sampler and input switches it reads 0.07 to 0.09 pF above the
+schematic's estimate of commit 23f88a7, mostly the input switch's wells on
+the plate (doc/failures.rst, note 29). It is taken
 from each track step's mean delay, the lag of a sine far below the track
 bandwidth, because the tail's time constant leaves out the network's faster
 poles and gave a sine lag 11 ps short of the sampler's at slow
@@ -631,11 +650,11 @@ the model_params.txt of the same runs it gave the figures below.
 ===========================  ===========  ===========  ===========
 Case                         tt           slow         fast
 ===========================  ===========  ===========  ===========
-As characterised             74.95 dB     60.13 dB     80.63 dB
-R_TG held at its mean        82.24 dB     80.34 dB     81.08 dB
-C_p held at its mean         74.24 dB     60.43 dB     80.27 dB
-Static polynomial removed    75.84 dB     60.16 dB     90.41 dB
-All three                    266.62 dB    162.04 dB    254.66 dB
+As characterised             74.63 dB     59.64 dB     81.23 dB
+R_TG held at its mean        83.27 dB     79.02 dB     81.83 dB
+C_p held at its mean         73.96 dB     60.00 dB     80.80 dB
+Static polynomial removed    75.27 dB     59.69 dB     89.90 dB
+All three                    254.57 dB    157.39 dB    260.24 dB
 ===========================  ===========  ===========  ===========
 
 SFDR near Nyquist is set by the input switch's resistance against the
@@ -648,9 +667,10 @@ signoff/pending against the plan's 30%, and a constant-overdrive switch
 would remove it.
 
 ``make spectrum`` runs a coherent near-Nyquist sine of 64 held samples on
-the macro, with the amplifier extracted, and the model on the same record
-at each corner (doc/spectrum.rst). On commit 8aa364a it gave the figures
-below, the transistors beside the model.
+the macro, with every leaf extracted, and the model on the same record at
+each corner (doc/spectrum.rst). On commit 8aa364a, with the amplifier
+extracted and the other leaves schematic, it gave the figures below, the
+transistors beside the model. It was not rerun on the extracted leaves.
 
 ======  ===========  ===========  ===========  ===========
 Corner  SFDR         SFDR         SNDR         SNDR

@@ -13,7 +13,11 @@ nfet_01v8_lvt source followers, and a telescopic lvt second stage. A level
 servo holds the second stage's common-source node at a resistor reference, a
 switched-capacitor CMFB sets the output common mode, and a small control block
 sequences power-down and decodes the 5-bit offset trim. A Python tester
-procedure sets the trim code by a search on the output sign.
+procedure sets the trim code by a search on the output sign. Five leaves
+are drawn by klayout.db scripts (the amplifier, the sampler, the input
+switch of each side, the bias and the clock generator), and thctl is
+routed by the kit's stock OpenROAD flow. They are not yet assembled into
+one macro layout.
 
 ```
              clk   pd   trim[4:0]
@@ -28,101 +32,125 @@ procedure sets the trim code by a search on the output sign.
       p1 p1e p2 (+ bars)     |  stage 1 --> source followers --> stage 2    |
               |        |     |  (trimres loads)      level servo on vs2     |
   inp --50R-->+--------+---->|                                              |---> outp
-  inn --50R-->|  sampler     |                                              |---> outn
-              | Cs, TGs,     +-------------------------^--------------------+
-      vcm --->| resets       |        cmfb (Cc, Cr, switches) --> vctl      |
+  inn --50R-->|  inswitch x2 |                                              |---> outn
+              |  sampler Cs, +-------------------------^--------------------+
+      vcm --->| TGs, resets  |        cmfb (Cc, Cr, switches) --> vctl      |
               +--------------+----------------------------------------------+
 ```
 
 ## 1. Results
 
 The figures below follow section 6 of the datasheet and come from one
-`.ci/run` on a clean clone of commit 23f88a7 (2026-12-25). Its `signoff
-run` gave SIGNOFF PASS for signoff/aloholdr.toml and SIGNOFF PASS for
-signoff/amplifier.toml. The whole of `.ci/run` took 356 s of wall time and
-24.2 CPU-minutes on 8 cores. A second `.ci/run` on a clean clone of commit
-f67b623, whose code differs only in the model bench's figure printer and
-the datasheet's plot script, gave the same value for every row of both
-configurations (values.csv compared) and SIGNOFF PASS for both, in 356 s
-and 23.7 CPU-minutes. The commits after it change only this file and
-the shared fixture of two test files, after which `make tests` passed
-(504 tests) in the working checkout.
+`.ci/run` on a clean clone of commit d25b427 (2026-12-25), with a copy of
+the shared lock beside it, so that the lock check ran. Its `signoff run`
+gave SIGNOFF PASS for each of the six configurations: aloholdr.toml,
+amplifier.toml, sampler.toml, inswitch.toml, bias.toml and clkgen.toml.
+The whole of `.ci/run` took 975 s of wall time and 47.1 CPU-minutes on 8
+cores, against the budget of 150 CPU-minutes. The commits after it change
+only documents and the titles of the plots.
 
-Every transistor figure was simulated with the amplifier (ota, trimres and
-cmfb) extracted from its GDS, capacitance only, with the well junctions that
-the extraction leaves out added back, and with thctl as the routed netlist
-of the OpenROAD flow. bias, sampler and clkgen are schematic with estimated
-wire loads, which is why signoff's own table calls these rows "met on the
-schematic". The Source column says "extracted core" for this mix. Worst is
-the worst value over the corners or mismatch samples that the row names,
-and Corner is where it fell. The two rows startup_first_sample and
+Every transistor figure was simulated with the five drawn leaves
+(amplifier, sampler, the two input switches, bias and clkgen) extracted
+from their GDS, capacitance only, each with the well junctions that the
+extraction leaves out and its share of the estimated wiring between leaves
+appended (doc/addbacks.rst), and with thctl as the routed netlist of the
+OpenROAD flow. signoff's own table says "met on the schematic" for the
+transient rows because thctl's routed netlist is listed as a schematic
+cell. The Source column says "extracted leaves" for this mix. Worst is the
+worst value over the corners or mismatch samples that the row names, and
+Corner is where it fell. The two rows startup_first_sample and
 startup_common_mode are the project's own, in signoff/aloholdr.toml.
+Before gives each row's worst figure in the clean-clone run of 23f88a7,
+with the amplifier extracted and the other leaves schematic with estimated
+loads.
 
-| Row | Figure | Limit | Worst | Corner | Source | Status |
-|---|---|---|---|---|---|---|
-| settling | settle.error_mv | at most 2 mV | 0.0106 mV | slow | extracted core | met |
-| gain | ota_ac.gain_db | at least 50 dB | 56.73 dB | slow | extracted core | met |
-| stability | loop.phase_margin_deg | at least 55 deg | 70.49 deg | fast | extracted core | met |
-| cm_stability | cm_loop.phase_margin_deg | at least 55 deg | 81.13 deg | fast | extracted core | met |
-| level_stability | level_loop.phase_margin_deg | at least 55 deg | 59.86 deg | fast | extracted core | met |
-| trim_residual | trim.offset_after_mv | at most 1.5 mV | 1.02 mV | tt, sample 4 of 10 | extracted core | met |
-| trim_range_positive | trim.range_positive_mv | at least 15 mV | 17.57 mV | tt, sample 5 of 10 | extracted core | met |
-| trim_range_negative | trim.range_negative_mv | at least 15 mV | 17.82 mV | tt, sample 7 of 10 | extracted core | met |
-| startup | startup.time_ns | at most 200 ns | 145.9 ns | every corner | extracted core | met |
-| startup_first_sample | startup.first_error_mv | at most 2 mV | 0.022 mV | fast | extracted core | met |
-| startup_common_mode | startup.first_common_mv | at most 50 mV | 16.66 mV | slow | extracted core | met |
-| power | power.track_mw | at most 7 mW | 2.59 mW | tt | extracted core | met |
-| powerdown_current | powerdown.current_ua | at most 2 uA | 0.83 uA | fast | extracted core | met |
-| function_typical | function_tt.error_mv | at most 3.9 mV | 2.12 mV | tt | extracted core | met |
-| function | function.error_mv | at most 3.9 mV | 1.70 mV | tt | extracted core | met |
-| model_agreement | model.held_error_mv | at most 2 mV | 0.30 mV | tt | model against extracted core | met |
-| sfdr (stretch) | model.sfdr_db | at least 56 dB | 60.13 dB | slow | model | met, printed only |
-| noise (stretch) | noise.output_uv | at most 250 uV | 217.96 uV | slow | extracted core, .noise estimate | met, printed only |
-| logic_bench | logic.failures | at most 0 | 0 | one run | RTL in Icarus | met |
-| logic_reset | logic.reset_unknowns | at most 0 | 0 | one run | RTL in Icarus | met |
-| logic_setup | flow.setup_slack_ns | at least 0 ns | 21.92 ns | slow Liberty | routed logic, OpenSTA | met |
-| logic_hold | flow.hold_slack_ns | at least 0 ns | 0.046 ns | fast Liberty | routed logic, OpenSTA | met |
-| logic_route | flow.violations | at most 0 | 0 | one run | routed logic | met |
+| Row | Figure | Limit | Worst | Corner | Before | Source | Status |
+|---|---|---|---|---|---|---|---|
+| settling | settle.error_mv | at most 2 mV | 0.0085 mV | slow | 0.0106 mV | extracted leaves | met |
+| gain | ota_ac.gain_db | at least 50 dB | 56.92 dB | slow | 56.73 dB | extracted leaves | met |
+| stability | loop.phase_margin_deg | at least 55 deg | 71.64 deg | fast | 70.49 deg | extracted leaves | met |
+| cm_stability | cm_loop.phase_margin_deg | at least 55 deg | 81.89 deg | fast | 81.13 deg | extracted leaves | met |
+| level_stability | level_loop.phase_margin_deg | at least 55 deg | 61.40 deg | fast | 59.86 deg | extracted leaves | met |
+| trim_residual | trim.offset_after_mv | at most 1.5 mV | 1.32 mV | tt, sample 4 of 10 | 1.02 mV | extracted leaves | met |
+| trim_range_positive | trim.range_positive_mv | at least 15 mV | 17.98 mV | tt, sample 4 of 10 | 17.57 mV | extracted leaves | met |
+| trim_range_negative | trim.range_negative_mv | at least 15 mV | 17.73 mV | tt, sample 10 of 10 | 17.82 mV | extracted leaves | met |
+| startup | startup.time_ns | at most 200 ns | 145.9 ns | every corner | 145.9 ns | extracted leaves | met |
+| startup_first_sample | startup.first_error_mv | at most 2 mV | 0.031 mV | fast | 0.022 mV | extracted leaves | met |
+| startup_common_mode | startup.first_common_mv | at most 50 mV | 18.01 mV | slow | 16.66 mV | extracted leaves | met |
+| power | power.track_mw | at most 7 mW | 2.61 mW | tt | 2.59 mW | extracted leaves | met |
+| powerdown_current | powerdown.current_ua | at most 2 uA | 0.82 uA | fast | 0.83 uA | extracted leaves | met |
+| function_typical | function_tt.error_mv | at most 3.9 mV | 2.45 mV | tt | 2.12 mV | extracted leaves | met |
+| function | function.error_mv | at most 3.9 mV | 1.52 mV | fast | 1.70 mV | extracted leaves | met |
+| model_agreement | model.held_error_mv | at most 2 mV | 0.50 mV | slow | 0.30 mV | model against extracted leaves | met |
+| sfdr (stretch) | model.sfdr_db | at least 56 dB | 59.64 dB | slow | 60.13 dB | model | met, printed only |
+| noise (stretch) | noise.output_uv | at most 250 uV | 211.43 uV | slow | 217.96 uV | extracted leaves, .noise estimate | met, printed only |
+| logic_bench | logic.failures | at most 0 | 0 | one run | 0 | RTL in Icarus | met |
+| logic_reset | logic.reset_unknowns | at most 0 | 0 | one run | 0 | RTL in Icarus | met |
+| logic_setup | flow.setup_slack_ns | at least 0 ns | 21.92 ns | slow Liberty | 21.92 ns | routed logic, OpenSTA | met |
+| logic_hold | flow.hold_slack_ns | at least 0 ns | 0.046 ns | fast Liberty | 0.046 ns | routed logic, OpenSTA | met |
+| logic_route | flow.violations | at most 0 | 0 | one run | 0 | routed logic | met |
 
-signoff/amplifier.toml judges the drawn amplifier alone. In the same run
-Magic's full rules and the kit's KLayout deck found no DRC error, LVS
-matched, the area that LVS printed was 16575 um2, and the stability row on
-the extracted core gave 70.67 deg at tt, 75.40 deg at slow and 70.49 deg
-at fast, with unity gains of 214, 103 and 247 MHz. Each OTA output carries
-a 0.65 pF MIM load in hold, which lowers the OTA's noise (datasheet,
-section 6.1).
+The least margins are the level loop at fast, 6.40 deg over its row
+(4.86 before), the gain at slow, 6.92 dB (6.73), and the trim residual,
+0.18 mV (0.48). Each stays above a tenth of its limit. The extracted
+leaves name and order their devices otherwise than the schematics did, so
+the same ten seeds now give other mismatch samples (offset before trim
+-5.04 to 4.33 mV, against -3.64 to 3.97 mV before). A search on the sign
+alone leaves up to one trim step, and sample 4 sits 1.32 mV from its code
+next to a step of 1.36 mV. The loop's unity gain at slow fell from 103 to
+96 MHz with the extracted plates, under the 100 MHz that the settling
+budget plans for. Settling at slow still read 0.0085 mV, and the held step
+enters the 2 mV band about 13 ns after its edge (doc/held_step.png).
+
+Each drawn leaf has a configuration of its own, which judged DRC in Magic's
+full rules and the kit's KLayout deck with no error, LVS matched, and one
+row on the extracted leaf in the same run. The areas are those that LVS
+printed.
+
+| Configuration | Row | Worst | Corner | Area |
+|---|---|---|---|---|
+| amplifier.toml | stability, at least 55 deg | 71.64 deg | fast | 16575 um2 |
+| sampler.toml | function_typical, at most 3.9 mV | 2.45 mV | tt | 3417 um2 |
+| inswitch.toml | function_typical, at most 3.9 mV | 2.45 mV | tt | 604 um2 |
+| bias.toml | powerdown_current, at most 2 uA | 0.82 uA | fast | 4812 um2 |
+| clkgen.toml | settling, at most 2 mV | 0.0085 mV | slow | 1011 um2 |
+
+Each leaf's layout is plotted in doc/CELL_layout.png (datasheet, section
+8). The amplifier's loop row gave 71.68, 75.82 and 71.64 deg at tt, slow and
+fast, with unity gains of 196, 96 and 227 MHz. In every configuration each
+leaf simulates the same netlists, so each leaf's row equals the macro
+configuration's row of the same bench.
 
 Checks that this run did not apply: the Liberty checks liberty, arcs,
 logic and reference (the macro has no Liberty view, and signoff's logic
-check is one of them, not the logic bench), goals (none are set), the
-amplifier's LEF check (it is handed over with no LEF), the amplifier
-configuration's rebuilt check (it lists no rebuilt file), and the lock
-check, which compares the limits files with the locked copies kept beside
-the project and reported N/A in the clone, which has nothing beside it. In
-the working checkout on commit 23f88a7, `signoff run signoff/aloholdr.toml
---only lock` and `signoff run signoff/amplifier.toml --only lock` passed.
-The lock's limits files for sampler, bias, clkgen and the macro are copied
-into signoff/, and no configuration includes them yet, because those blocks
-are not drawn.
+check is one of them, not the logic bench), goals (none are set), the LEF
+check of every drawn leaf (none is handed over with a LEF yet), the rebuilt
+check of the five leaf configurations (they list no rebuilt file), and the
+faults check of bias, clkgen and inswitch (they list no fault). The lock
+check passed in every configuration.
 
 The noise figure is a .noise estimate of the hold phase plus sampled kT/C,
-since ngspice has no periodic noise analysis. The four planted faults
-(cascode_to_vss and pmos_gates_swapped on gain, thctl_early_release on the
-logic bench, and crossed_cascode_drains on the amplifier's LVS) were caught
-in the same run. signoff/pending lists two measured misses that stay open:
-the input switch's resistance spread, and the model's SFDR at fast, which
-reads 80.66 dB against the transistors' 83.74 dB on the same near-Nyquist
-record (`make spectrum` on commit 8aa364a, doc/spectrum.rst). At tt and
-slow the model is within 1 dB of the transistors (75.16 against 75.46 dB,
-60.38 against 60.00 dB).
+since ngspice has no periodic noise analysis. The five planted faults were
+caught in the same run: cascode_to_vss and pmos_gates_swapped on gain,
+thctl_early_release on the logic bench, crossed_cascode_drains on the
+amplifier's LVS, and flip_phases_swapped, the sampler's flip-around gates
+crossed in its layout script, on the sampler's LVS. signoff/pending lists
+two measured misses that stay open: the input switch's resistance spread,
+8.1 to 147.3 ohm at slow (`make sampler-track` on the extracted leaves,
+doc/sampler_track.rst), and the model's SFDR at fast, which read 80.66 dB
+against the transistors' 83.74 dB on the near-Nyquist record of `make
+spectrum` on commit 8aa364a (doc/spectrum.rst). `make spectrum` was not
+rerun on the extracted leaves.
 
 `make check` ends by printing the time that each bench took, from its run
-folders. In this run the model bench took 35% of the bench time, function
-15%, function_tt 13%, trim 12% and startup 8% (datasheet, section 6). Each
-transient bench runs at the largest maximum step at which a typical run
-keeps its figure within a tenth of its row's margin, and the trim search
-runs nine reads in 560 ns (doc/transient_steps.rst). The clean-clone run of
-commit aa0a223, before these changes, took 115 CPU-minutes and 1025 s.
+folders. In this run the model bench took 30% of the bench time,
+function_tt 26% (three runs, one in each of aloholdr.toml, sampler.toml and
+inswitch.toml), function 12%, trim 11% and startup 6% (datasheet, section
+6). Each transient bench runs at the largest maximum step at which a
+typical run keeps its figure within a tenth of its row's margin, rechecked
+at typical on the extracted leaves (doc/transient_steps.rst, section 3).
+The clean-clone run of a38c01f, before the leaves were drawn, took 18.6
+CPU-minutes and 259 s.
 
 ## 2. Commands
 
