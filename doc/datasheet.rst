@@ -536,6 +536,33 @@ switch's own strips to vcm (note 30). The phase lines count both input
 switches. The track time constant at slow and mid-rail on these
 extractions is 205.1 ps against its 250 ps budget (doc/sampler_track.rst).
 
+The input switch became a leaf of its own, moved out of the sampler with
+its sizes, and the vcn2 diode's source in the bias became a port tied at
+the instance, before any of the four leaves was drawn. Each transient bench
+ran at tt on two copies of commit a38c01f, one as it was and one with only
+those two changes, the estimated loads kept, with ``signoff sim
+signoff/aloholdr.toml BENCH --corner tt``. The figures below were printed.
+Only the trim bench's figures moved, by up to 0.01 mV. The moved devices
+carry new names, which likely changed their mismatch draws, and no probe
+isolated it.
+
+===========  =================  ==========  ==========  ==========
+Bench        Figure             Before      After       Tolerance
+===========  =================  ==========  ==========  ==========
+settle       error_mv           0.0029505   0.0029505   0.200
+function_tt  error_mv           2.1233      2.1233      0.178
+function     error_mv           1.7009      1.7009      0.220
+startup      time_ns            145.901     145.901     5.41
+power        track_mw           2.5920      2.5920      0.441
+powerdown    current_ua         0.12009     0.12009     0.188
+trim         offset_after_mv    1.0154      1.0059      0.048
+trim         range_positive_mv  17.5737     17.5749     0.257
+model        held_error_mv      0.30446     0.30446     0.170
+===========  =================  ==========  ==========  ==========
+
+The tolerance is a tenth of the margin of the figure before, and every
+figure stayed within it.
+
 9. Model
 --------
 

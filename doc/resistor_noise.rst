@@ -36,7 +36,11 @@ at zero on ngspice-45, so the deck does not rely on it.
 ----------
 
 The figures below come from one run of ``make resistor-noise`` (17 s of wall
-time) on commit cb9de43. Resistances are in ohm, densities in nV/rtHz.
+time) on commit cb9de43. The target now writes the kit's own ngspice
+settings (ngbehavior=hsa and ng_nomodcheck) into each run folder's
+.spiceinit beside enable_noisy_r, and its rerun on commit cf158c3 gave
+every figure below unchanged. Resistances are in ohm, densities in
+nV/rtHz.
 
 ========  ================  =====  =======  =======  ==========  ======
 Library   Model             l, um  R        Density  sqrt(4kTR)  Ratio
