@@ -238,10 +238,10 @@ Routing and DRC           0 violations      0           none      routed logic
 ========================  ================  ==========  ========  ======================
 
 The trim figures are the worst of 10 fixed-seed mismatch samples, whose
-offset before trim spread from -5.04 to 4.33 mV. The extracted leaves
-order and name their devices otherwise than the schematics, so the same
-seeds draw other samples than in the runs before the leaves were drawn,
-where the spread was -3.64 to 3.97 mV. ``make offset-spread``
+offset before trim spread from -5.04 to 4.33 mV. Before the leaves were
+drawn the same seeds gave -3.64 to 3.97 mV. The extracted leaves name
+their devices otherwise than the schematics, which likely changed the
+draws, and no probe isolated it. ``make offset-spread``
 reads the offset before trim at the operating point of 60 samples at
 typical. On commit d66f455, before the start-up mend and the OTA's hold
 load, it gave a sigma of 4.02 mV on the extracted core and 3.96 mV on the
@@ -749,10 +749,9 @@ resistor-noise`` holds each model used, in both libraries, to 4kT/R
 (doc/resistor_noise.rst).
 
 Every finger of the five drawn leaves is its own device in the extraction,
-with its own mismatch draw. The extracted names of the devices differ from
-the schematic's, so a mismatch sample draws differently on the extracted
-leaves than it did with the sampler, bias and clock generator as
-schematic.
+with its own mismatch draw. The extracted devices carry other names than
+the schematic's, and the same seeds gave other offsets before trim once the
+leaves were extracted (section 6).
 
 11. Open items
 --------------

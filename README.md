@@ -92,10 +92,10 @@ loads.
 
 The least margins are the level loop at fast, 6.40 deg over its row
 (4.86 before), the gain at slow, 6.92 dB (6.73), and the trim residual,
-0.18 mV (0.48). Each stays above a tenth of its limit. The extracted
-leaves name and order their devices otherwise than the schematics did, so
-the same ten seeds now give other mismatch samples (offset before trim
--5.04 to 4.33 mV, against -3.64 to 3.97 mV before). A search on the sign
+0.18 mV (0.48). Each stays above a tenth of its limit. The same ten seeds
+now give other offsets before trim (-5.04 to 4.33 mV, against -3.64 to
+3.97 mV before), likely because the extracted leaves name their devices
+otherwise than the schematics did, which no probe isolated. A search on the sign
 alone leaves up to one trim step, and sample 4 sits 1.32 mV from its code
 next to a step of 1.36 mV. The loop's unity gain at slow fell from 103 to
 96 MHz with the extracted plates, under the 100 MHz that the settling
