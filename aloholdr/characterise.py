@@ -20,7 +20,7 @@ from pathlib import Path
 
 import numpy as np
 
-from aloholdr import waveform
+from aloholdr import kit, waveform
 
 
 class CharacteriseError(Exception):
@@ -113,6 +113,10 @@ def run_deck(deck, outputs=()):
     for name in outputs:
         Path(deck.parent, name).unlink(missing_ok=True)
     log = deck.with_suffix(".log")
+    try:
+        kit.ensure_settings(deck.parent)
+    except kit.KitError as error:
+        raise CharacteriseError(f"{deck.name}: {error}") from None
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     with open(log, "w") as stream:
         code = subprocess.run([tool, "-b", deck.name], cwd=deck.parent, stdout=stream,

@@ -54,6 +54,18 @@ def write_spiceinit(folder, extra=(), pdk_root=None):
     return path
 
 
+def ensure_settings(folder, extra=(), pdk_root=None):
+    """The kit's settings for an ngspice run in folder, or None where signoff gives them.
+
+    signoff points SPICE_USERINIT_DIR at a .spiceinit of its own that holds
+    ngbehavior=hsa, and a .spiceinit beside the deck would take its place,
+    so the file is written only for a run outside signoff.
+    """
+    if os.environ.get("SPICE_USERINIT_DIR"):
+        return None
+    return write_spiceinit(folder, extra, pdk_root)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m aloholdr.kit", description=__doc__.split("\n")[0])
     parser.add_argument("folder")

@@ -30,7 +30,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from aloholdr import tester
+from aloholdr import kit, tester
 
 
 class NgspiceError(Exception):
@@ -87,6 +87,10 @@ class Session:
         tools = [shutil.which("stdbuf"), shutil.which("ngspice")]
         if not all(tools):
             raise NgspiceError("stdbuf or ngspice not found on PATH")
+        try:
+            kit.ensure_settings(Path(deck).parent)
+        except kit.KitError as error:
+            raise NgspiceError(str(error)) from None
         self.log = open(log, "w")
         # stdbuf keeps stderr messages from landing inside a printed number
         argv = [tools[0], "-oL", "-eL", tools[1], "-p", Path(deck).name]

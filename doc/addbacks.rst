@@ -238,5 +238,5 @@ Command                                    Writes
 ``$PYTHON_EXE layout/wells.py GDS``        the well table of one GDS
 =========================================  =====================================
 
-``signoff extract layout/extract.toml amplifier --to build/extracted`` took
-1.8 s of wall time and 2.4 s of CPU.
+``signoff extract layout/extract.toml amplifier`` took 2.5 s of wall time
+and 2.9 s of user CPU on commit e11ebf9.

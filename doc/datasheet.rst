@@ -476,10 +476,10 @@ bias puts its four lvt replicas in isolated p-wells of their own beside
 its PMOS row, and its res_high_po strips in one column. The clock
 generator stacks each gate's PMOS over its NMOS. Every finger is its own
 device. Each leaf has its own configuration, in which Magic's full rules
-and the kit's KLayout deck find no error and LVS matches, with one row on
-the leaf extracted: function_typical for the sampler and the input switch,
+and the kit's KLayout deck found no error and LVS matched in the sign-off
+run of section 6, with one row on the leaf extracted: function_typical for the sampler and the input switch,
 the power-down current for the bias and settling for the clock generator.
-The areas that LVS reports are listed below.
+The areas that LVS reported in the same run are listed below.
 
 ==========  ===========  ==============
 Leaf        Area (um2)   Configuration

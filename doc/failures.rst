@@ -368,7 +368,8 @@ and the loop rows keep their margins on this extraction.
 31. Servo n-wells without their net
 -----------------------------------
 
-The add-back script's body check stopped on the extracted amplifier: the
+While the leaves were being drawn, before commit a985cc2, the add-back
+script's body check stopped on the extracted amplifier: the
 level servo pair's pfets have their bodies on xota_ta and xota_tb, and no
 n-well of the GDS carried either net. layout/amplifier.py merged those two
 wells into the supply n-wells it writes with no net property, so the
@@ -387,4 +388,4 @@ twice. Extraction for the add-backs therefore runs through
 layout/extract.toml, which names no extracted netlist, and
 layout/addback.py refuses a netlist that Magic did not write. One
 extraction of the sampler read the wrong file while the leaf configuration
-was being changed, and the script stopped there.
+was being changed, before commit a985cc2, and the script stopped there.

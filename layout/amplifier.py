@@ -189,6 +189,19 @@ def read_devices(root):
     return ports, devices
 
 
+def read_leaf(root, cell_file, top):
+    """Ports and devices of a leaf subcircuit, each device keyed by its name less the x."""
+    subckts = read_spice(Path(root) / cell_file)
+    if top not in subckts:
+        raise LayoutError(f"{cell_file}: no subcircuit {top}")
+    ports, elements = subckts[top]
+    devices = {}
+    for element in elements:
+        key = element["name"][1:]
+        devices[key] = make_device(key, element, element["nodes"])
+    return ports, devices
+
+
 def make_device(key, element, nets):
     """Nets and sizes in nm of one element, by kind."""
     model = element["model"].replace("sky130_fd_pr__", "")
@@ -879,6 +892,20 @@ def draw_mims(shapes, dev, plan, bottom_y):
 # Assembly
 # ------------------------------------------------------------------------------
 
+def mim_tab(shapes, t, ty):
+    """A MIM plate's tab down to its met2 track at ty: bottom plate on met3, top on met4."""
+    if t.side == "down_m3":
+        shapes.box("met3", t.x - MIM_TAB / 2, ty - 250, t.x + MIM_TAB / 2, t.y + 10)
+        shapes.square("via2", t.x, ty, 200)
+    elif t.side == "down_m4":
+        shapes.box("met4", t.x - MIM_TAB / 2, ty - 250, t.x + MIM_TAB / 2, t.y + 10)
+        shapes.square("via3", t.x, ty, 200)
+        shapes.square("met3", t.x, ty, 500)
+        shapes.square("via2", t.x, ty, 200)
+    else:
+        raise LayoutError(f"MIM terminal side {t.side}")
+
+
 def place_row(shapes, row, yt, drawn):
     """Islands left to right centred on x = 0, diff tops at yt."""
     islands = row["islands"]
@@ -1106,14 +1133,8 @@ def assemble(root, out_path):
                 if all(abs(t.x - x) >= 320 for x in vias[t.net]):
                     final.square("via", t.x, ty, 150)
                     vias[t.net].append(t.x)
-            elif t.side == "down_m3":
-                final.box("met3", t.x - MIM_TAB / 2, ty - 250, t.x + MIM_TAB / 2, t.y + 10)
-                final.square("via2", t.x, ty, 200)
-            elif t.side == "down_m4":
-                final.box("met4", t.x - MIM_TAB / 2, ty - 250, t.x + MIM_TAB / 2, t.y + 10)
-                final.square("via3", t.x, ty, 200)
-                final.square("met3", t.x, ty, 500)
-                final.square("via2", t.x, ty, 200)
+            elif t.side in ("down_m3", "down_m4"):
+                mim_tab(final, t, ty)
     for net, xs in trunks.items():
         ys = [track_y[(k, net)] for k in where[net]]
         for x in xs:

@@ -25,10 +25,10 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from amplifier import (CHANNEL_MARGIN, DNWELL_MARGIN, ISLAND_GAP, POCKET_GAP,  # noqa: E402
-                       POCKET_MARGIN, STUB_W, TRACK_PITCH, TRACK_W, TRUNK_MARGIN,
-                       TRUNK_PITCH, Island, LayoutError, Shapes, Terminal, draw_resistors,
-                       inline, make_device, read_spice, snap, stacked, tap_ring, script_main, write_gds)
+from amplifier import (CHANNEL_MARGIN, DNWELL_MARGIN, ISLAND_GAP, POCKET_GAP, POCKET_MARGIN,  # noqa: E402
+                       STUB_W, TRACK_PITCH, TRACK_W, TRUNK_MARGIN, TRUNK_PITCH, Island,
+                       LayoutError, Shapes, Terminal, draw_resistors, inline, snap, stacked,
+                       tap_ring, read_leaf, script_main, write_gds)
 
 
 # ------------------------------------------------------------------------------
@@ -58,14 +58,7 @@ FLIP_SIDE   = {"up": "down", "down": "up", "up_res": "down_res", "down_res": "up
 
 def read_devices(root):
     """Ports and devices of the bias cell, keyed by name less its x."""
-    subckts = read_spice(Path(root) / CELL_FILE)
-    if TOP not in subckts:
-        raise LayoutError(f"{CELL_FILE}: no subcircuit {TOP}")
-    ports, elements = subckts[TOP]
-    devices = {}
-    for element in elements:
-        key = element["name"][1:]
-        devices[key] = make_device(key, element, element["nodes"])
+    ports, devices = read_leaf(root, CELL_FILE, TOP)
     return ports, devices
 
 

@@ -22,9 +22,9 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from amplifier import (CHANNEL_MARGIN, ISLAND_GAP, STUB_W, TRACK_W, WELL_MARGIN,  # noqa: E402
-                       Island, LayoutError, Shapes, Terminal, inline, make_device,
-                       read_spice, snap, tap_ring, script_main, write_gds)
+from amplifier import (CHANNEL_MARGIN, ISLAND_GAP, STUB_W, TRACK_W, WELL_MARGIN, Island,  # noqa: E402
+                       LayoutError, Shapes, Terminal, inline, snap, tap_ring, read_leaf,
+                       script_main, write_gds)
 
 
 # ------------------------------------------------------------------------------
@@ -52,15 +52,9 @@ PIN_W        = 300
 
 def read_devices(root):
     """Ports and devices of the clock generator, keyed by name less its x."""
-    subckts = read_spice(Path(root) / CELL_FILE)
-    if TOP not in subckts:
-        raise LayoutError(f"{CELL_FILE}: no subcircuit {TOP}")
-    ports, elements = subckts[TOP]
-    devices = {}
-    for element in elements:
-        key = element["name"][1:]
-        devices[key] = make_device(key, element, element["nodes"])
-        if devices[key]["kind"].startswith(("nfet", "pfet")) and devices[key]["l"] < 250:
+    ports, devices = read_leaf(root, CELL_FILE, TOP)
+    for key, device in devices.items():
+        if device["kind"].startswith(("nfet", "pfet")) and device["l"] < 250:
             raise LayoutError(f"x{key}: shorter than 0.25 um")
     return ports, devices
 

@@ -20,9 +20,8 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from amplifier import (CHANNEL_MARGIN, DNWELL_MARGIN, LICON, LICON_SP, NWELL_OVER,  # noqa: E402
-                       POCKET_MARGIN, RING_GAP, RING_W, STUB_W, TRACK_W,
-                       Island, LayoutError, Shapes, inline, make_device, read_spice, snap,
-                       tap_ring, script_main, write_gds)
+                       POCKET_MARGIN, RING_GAP, RING_W, STUB_W, TRACK_W, Island, LayoutError,
+                       Shapes, inline, snap, tap_ring, read_leaf, script_main, write_gds)
 
 
 # ------------------------------------------------------------------------------
@@ -53,14 +52,7 @@ PLATE_WELL    = 100         # plate n-well beyond the island, 225 beyond diff an
 
 def read_devices(root):
     """Ports and devices of the input switch, keyed by name less its x."""
-    subckts = read_spice(Path(root) / CELL_FILE)
-    if TOP not in subckts:
-        raise LayoutError(f"{CELL_FILE}: no subcircuit {TOP}")
-    ports, elements = subckts[TOP]
-    devices = {}
-    for element in elements:
-        key = element["name"][1:]
-        devices[key] = make_device(key, element, element["nodes"])
+    ports, devices = read_leaf(root, CELL_FILE, TOP)
     for key in NMOS + PMOS:
         if key not in devices:
             raise LayoutError(f"{TOP}: no device x{key}")

@@ -23,11 +23,11 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from amplifier import (CHANNEL_MARGIN, DNWELL_MARGIN, ENDCAP, LICON, MIM_TAB,  # noqa: E402
-                       POCKET_GAP, POCKET_MARGIN, RING_GAP, RING_W, STUB_W, TAP_Y,
-                       TRACK_PITCH, TRACK_W, TRUNK_MARGIN, TRUNK_PITCH, Island, LayoutError,
-                       Shapes, draw_mims, inline, make_device, mirrored, read_spice, snap,
-                       tap_ring, script_main, write_gds)
+from amplifier import (CHANNEL_MARGIN, DNWELL_MARGIN, ENDCAP, LICON, POCKET_GAP,  # noqa: E402
+                       POCKET_MARGIN, RING_GAP, RING_W, STUB_W, TAP_Y, TRACK_PITCH, TRACK_W,
+                       TRUNK_MARGIN, TRUNK_PITCH, Island, LayoutError, Shapes, draw_mims,
+                       inline, mirrored, snap, tap_ring, read_leaf, mim_tab, script_main,
+                       write_gds)
 
 
 # ------------------------------------------------------------------------------
@@ -84,14 +84,7 @@ SPARE_X      = 3000              # the unused p1e_b pin, right of the axis
 
 def read_devices(root):
     """Ports and devices of the sampler, keyed by name less its x."""
-    subckts = read_spice(Path(root) / CELL_FILE)
-    if TOP not in subckts:
-        raise LayoutError(f"{CELL_FILE}: no subcircuit {TOP}")
-    ports, elements = subckts[TOP]
-    devices = {}
-    for element in elements:
-        key = element["name"][1:]
-        devices[key] = make_device(key, element, element["nodes"])
+    ports, devices = read_leaf(root, CELL_FILE, TOP)
     for a, b in PAIRS.items():
         for key in (a, b):
             if key not in devices:
@@ -218,16 +211,7 @@ def mim_tabs(shapes, terms, track_y):
     xs = defaultdict(list)
     for t in terms:
         ty = track_y[t.net]
-        if t.side == "down_m3":
-            shapes.box("met3", t.x - MIM_TAB / 2, ty - 250, t.x + MIM_TAB / 2, t.y + 10)
-            shapes.square("via2", t.x, ty, 200)
-        elif t.side == "down_m4":
-            shapes.box("met4", t.x - MIM_TAB / 2, ty - 250, t.x + MIM_TAB / 2, t.y + 10)
-            shapes.square("via3", t.x, ty, 200)
-            shapes.square("met3", t.x, ty, 500)
-            shapes.square("via2", t.x, ty, 200)
-        else:
-            raise LayoutError(f"MIM terminal side {t.side}")
+        mim_tab(shapes, t, ty)
         xs[t.net].append(t.x)
     return xs
 

@@ -43,3 +43,16 @@ def test_unset_pdk_root_fails(tmp_path, monkeypatch):
 
 def test_real_kit_has_the_settings():
     assert kit.kit_lines()[:2] == ["set ngbehavior=hsa", "set ng_nomodcheck"]
+
+
+def test_outside_signoff_the_settings_are_written(tmp_path, monkeypatch):
+    monkeypatch.delenv("SPICE_USERINIT_DIR", raising=False)
+    root = fake_kit(tmp_path / "pdk", KIT_INIT)
+    path = kit.ensure_settings(tmp_path / "run", pdk_root=root)
+    assert "set ngbehavior=hsa" in path.read_text().splitlines()
+
+
+def test_under_signoff_its_own_settings_stay(tmp_path, monkeypatch):
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path / "signoff"))
+    assert kit.ensure_settings(tmp_path / "run", pdk_root=tmp_path / "nokit") is None
+    assert not (tmp_path / "run" / ".spiceinit").exists()
