@@ -149,8 +149,8 @@ thctl       x -70 to -24, y -60       outputs on its right and top edges
 
 The tables below are written by ``make addback-table`` from the records
 that layout/addback.py builds beside each add-back netlist, here on commit
-6a757cf, whose layouts and add-backs the clean-clone sign-off run of
-d25b427 rebuilt unchanged. Magic's well
+6a757cf, whose layouts and add-backs the clean-clone sign-off runs of
+d25b427 and d340832 rebuilt unchanged. Magic's well
 is the well capacitance subtracted, and Magic's net is the whole
 capacitance that the leaf's extraction carries on that net, wiring and
 wells together.

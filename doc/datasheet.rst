@@ -196,7 +196,7 @@ reading, repeated at the end, moved by more than 0.05 mV.
 -----------------------------
 
 Every figure below comes from one sign-off run, the whole of ``make check``
-in ``.ci/run`` on a clean clone of commit d25b427, unless the row says
+in ``.ci/run`` on a clean clone of commit d340832, unless the row says
 otherwise. The source column says what was simulated. On the extracted
 leaves, the amplifier (ota, trimres and cmfb), the sampler, both input
 switches, the bias and the clock generator are each the netlist that
@@ -259,7 +259,7 @@ is a .noise estimate of the hold phase plus the sampled kT/C, because
 ngspice has no periodic noise analysis. The model agreement row compares the
 model with a whole-circuit transient at each corner.
 
-The same run took 975 s of wall time and 47.1 CPU-minutes on 8 cores for
+The same run took 939 s of wall time and 44.5 CPU-minutes on 8 cores for
 the whole of ``.ci/run``, against 259 s and 18.6 CPU-minutes on commit
 a38c01f, before the leaves were drawn, and against the budget of 150
 CPU-minutes. The transient benches run at the largest step that keeps
@@ -274,15 +274,15 @@ core of its own.
 ===========  ====  =======  =====
 Bench        Runs  Minutes  Share
 ===========  ====  =======  =====
-model        3     13.4     30.2%
-function_tt  3     11.5     26.0%
-function     3     5.3      12.1%
-trim         10    4.8      10.8%
-startup      3     2.5      5.7%
-settle       6     2.0      4.6%
+model        3     12.8     30.6%
+function_tt  3     10.3     24.8%
+function     3     5.0      12.0%
+trim         10    4.4      10.5%
+startup      3     3.0      7.3%
+settle       6     1.9      4.7%
 flow         1     1.0      2.3%
-the rest     34    3.7      8.3%
-all          63    44.2     100%
+the rest     34    3.3      7.8%
+all          63    41.7     100%
 ===========  ====  =======  =====
 
 function_tt runs once in each of aloholdr.toml, sampler.toml and

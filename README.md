@@ -41,13 +41,16 @@ one macro layout.
 ## 1. Results
 
 The figures below follow section 6 of the datasheet and come from one
-`.ci/run` on a clean clone of commit d25b427 (2026-12-25), with a copy of
+`.ci/run` on a clean clone of commit d340832 (2026-12-25), with a copy of
 the shared lock beside it, so that the lock check ran. Its `signoff run`
 gave SIGNOFF PASS for each of the six configurations: aloholdr.toml,
 amplifier.toml, sampler.toml, inswitch.toml, bias.toml and clkgen.toml.
-The whole of `.ci/run` took 975 s of wall time and 47.1 CPU-minutes on 8
-cores, against the budget of 150 CPU-minutes. The commits after it change
-only documents and the titles of the plots.
+The whole of `.ci/run` took 939 s of wall time and 44.5 CPU-minutes on 8
+cores, against the budget of 150 CPU-minutes. An earlier clean-clone run of
+d25b427, before the leaf scripts shared their netlist reader and the model
+and trim benches gained the kit's settings for runs outside signoff, gave
+the same value for every row of the six configurations, in 975 s and 47.1
+CPU-minutes. The commits after d340832 change only documents.
 
 Every transistor figure was simulated with the five drawn leaves
 (amplifier, sampler, the two input switches, bias and clkgen) extracted
@@ -143,9 +146,9 @@ spectrum` on commit 8aa364a (doc/spectrum.rst). `make spectrum` was not
 rerun on the extracted leaves.
 
 `make check` ends by printing the time that each bench took, from its run
-folders. In this run the model bench took 30% of the bench time,
-function_tt 26% (three runs, one in each of aloholdr.toml, sampler.toml and
-inswitch.toml), function 12%, trim 11% and startup 6% (datasheet, section
+folders. In this run the model bench took 31% of the bench time,
+function_tt 25% (three runs, one in each of aloholdr.toml, sampler.toml and
+inswitch.toml), function 12%, trim 11% and startup 7% (datasheet, section
 6). Each transient bench runs at the largest maximum step at which a
 typical run keeps its figure within a tenth of its row's margin, rechecked
 at typical on the extracted leaves (doc/transient_steps.rst, section 3).
