@@ -43,7 +43,9 @@ inp, inn      input      1.0 V peak-to-peak differential full scale around
                          vcm, driven through 50 ohm
 outp, outn    output     held sample around vcm, load 0.5 pF per side
 vcm           input      0.9 V common-mode reference
-iref          input      20 uA reference current sunk by the macro
+iref          input      20 uA reference current sunk by the macro. At
+                         the slow corner the pin takes less than 20 uA at
+                         any voltage within the supply
 clk           input      20 MHz, duty 45 to 55%, high tracks, the falling
                          edge is the hold edge
 pd            input      power-down, active high, asynchronous, high while
@@ -53,7 +55,12 @@ trim[4:0]     input      offset trim, trim[4] sign and trim[3:0] magnitude
 
 iref may be stopped in power-down. It must be within 1% of 20 uA no later
 than 10 ns after pd falls, and may take any value from 0 to 20 uA before
-then. The start-up bench drives it at this limit.
+then. The start-up bench drives it at this limit. At the slow corner no
+source whose output stays within the supply can meet this. The reference
+current passes the bias's series power-down switch, whose source sits at
+the reference diode's voltage, and at that corner the switch has too
+little gate drive left to pass 20 uA. A source for the slow corner must
+therefore tolerate its output at vdd.
 
 3. Operation
 ------------
@@ -206,7 +213,10 @@ junctions and its share of the estimated wiring between leaves appended
 7 in every transistor run. Model figures come from the real-number
 model of section 9 with the parameters that its bench took at the same
 corner. Worst is the worst over the corners or mismatch samples that the
-row names. The two start-up rows after init are the project's own.
+row names. The two start-up rows after init are the project's own. The
+benches drive iref from an ideal 20 uA source, which at the slow corner
+lifts the pin above vdd, so the slow-corner figures are taken with more
+bias current than a source within the supply delivers (section 2).
 
 ========================  ================  ==========  ========  ======================
 Figure                    Limit             Worst       Corner    Source

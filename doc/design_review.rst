@@ -370,3 +370,10 @@ listed yet.
        reties it to vss there.
      - the cascode_to_vss fault of signoff/aloholdr.toml on spec:gain
        with bias extracted.
+   * - W8
+     - At slow the bias's series switch xs1 passes less than 20 uA with
+       iref within the supply, and the benches' ideal source lifts the pin
+       above vdd.
+     - minor
+     - Datasheet sections 2 and 6 state it.
+     - no bench
