@@ -60,7 +60,8 @@ source whose output stays within the supply can meet this. The reference
 current passes the bias's series power-down switch, whose source sits at
 the reference diode's voltage, and at that corner the switch has too
 little gate drive left to pass 20 uA. A source for the slow corner must
-therefore tolerate its output at vdd.
+therefore tolerate its output at vdd. No bench of the project drives iref
+from a source within the supply.
 
 3. Operation
 ------------

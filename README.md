@@ -63,13 +63,13 @@ cell. The Source column says "extracted leaves" for this mix. Worst is the
 worst value over the corners or mismatch samples that the row names, and
 Corner is where it fell. The two rows startup_first_sample and
 startup_common_mode are the project's own, in signoff/aloholdr.toml.
+Before gives each row's worst figure in the clean-clone run of 23f88a7,
+with the amplifier extracted and the other leaves schematic with estimated
+loads.
 The benches drive iref from an ideal 20 uA source, which at the slow
 corner lifts the pin above vdd, so the slow-corner figures are taken with
 more bias current than a source within the supply delivers (datasheet,
 section 2).
-Before gives each row's worst figure in the clean-clone run of 23f88a7,
-with the amplifier extracted and the other leaves schematic with estimated
-loads.
 
 | Row | Figure | Limit | Worst | Corner | Before | Source | Status |
 |---|---|---|---|---|---|---|---|
